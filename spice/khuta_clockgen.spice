@@ -1,0 +1,63 @@
+* CKN is the dynamic clock node, high while the comparator is in reset. START and
+* the bit paths discharge it through one foot; the recharge pulse raises it.
+* LPk and LNk are the ground-half bottom plates of Ck, which rise to VREF when Ck moves.
+.subckt khuta_clockgen START NCAP9 NCAP8 NCAP7 NCAP6 NCAP5 NCAP4 NCAP3 NCAP2 NCAP1 NCAP0 CAP1
++ LP8 LP7 LP6 LP5 LP4 LP3 LP2 LP1 LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1
++ QP QN AP AN CLRB QNOR CKC VDD VSS
+
+* RECHARGE AND HOLD
+XMR CKN PULSEB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT CKN CLRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMK CKN CKNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* FOOT
+* The foot opens for the whole recharge pulse, so no path ever fights the pull-up.
+XMF FOOT PULSEB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* START PATH, CLOSED BY BIT 9
+XS1 CKN START S1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XS2 S1 NCAP9 FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIT PATHS
+* Each opens when the rising bottom plate of the capacitor just switched turns its
+* detector on, and closes when the next bit is captured.
+XP9 CKN LP8 LN8 NCAP8 FOOT VSS khuta_clockgen_path
+XP8 CKN LP7 LN7 NCAP7 FOOT VSS khuta_clockgen_path
+XP7 CKN LP6 LN6 NCAP6 FOOT VSS khuta_clockgen_path
+XP6 CKN LP5 LN5 NCAP5 FOOT VSS khuta_clockgen_path
+XP5 CKN LP4 LN4 NCAP4 FOOT VSS khuta_clockgen_path
+XP4 CKN LP3 LN3 NCAP3 FOOT VSS khuta_clockgen_path
+XP3 CKN LP2 LN2 NCAP2 FOOT VSS khuta_clockgen_path
+XP2 CKN LP1 LN1 NCAP1 FOOT VSS khuta_clockgen_path
+
+* C0 is one unit and settles within picoseconds, so bit 1 opens on its capture flag.
+XB1 CKN CAP1 B1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XB2 B1 NCAP0 FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* COMPARATOR CLOCK
+XC1 CKN CKNB VDD VSS khuta_inv wp=0.84 wn=0.42
+XC2 CKNB CK2 VDD VSS khuta_inv wp=2.52 wn=1.26
+XC3 CK2 CKC VDD VSS khuta_inv wp=8 wn=4
+
+* READY DETECT
+* The NAND is skewed so that it falls only with both first-stage outputs near VDD,
+* which ends the pulse only once the comparator holds no memory of its decision.
+XAH AP AN AHIB VDD VSS khuta_nand2 wp=1.68 wn=0.42
+XRD QP QN AHIB READY VDD VSS khuta_nor3
+XQN QP QN QNOR VDD VSS khuta_nor2
+
+* PULSE LATCH
+XPX QP QN PULSE PX VDD VSS khuta_nor3
+XPL READY PX PULSE VDD VSS khuta_nor2
+XPB PULSE PULSEB VDD VSS khuta_inv wp=4 wn=2
+
+* Clock node wiring, estimated
+CCW CKN VSS 5f
+.ends
+
+* One bit path: detector pair on the two ground halves, then the close switch.
+.subckt khuta_clockgen_path CKN GP GN NCAP FOOT VSS
+XDP CKN GP D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDN CKN GN D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCL D NCAP FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

@@ -1,0 +1,437 @@
+// Self-checking testbench of the offset search around a behavioural comparator.
+`timescale 1ns / 1ps
+
+module khuta_cal_tb;
+
+  logic       clk   = 1'b1;
+  logic       rst_n = 1'b0;
+  logic       en    = 1'b0;
+  logic       calen = 1'b0;
+  logic       done  = 1'b0;
+  logic       d9    = 1'b0;
+  logic [5:0] trim;
+  logic       cal;
+  logic       caldone;
+
+  khuta_cal dut (.*);
+
+  // CLOCK
+  // 10 MHz with the 25 ns high phase as track. The clock stops at the end so
+  // that the run ends without a $finish notice after the summary.
+  bit stopped = 1'b0;
+
+  always begin
+    #25 clk = 1'b0;
+    #75 clk = 1'b1;
+    wait (!stopped);
+  end
+
+  // RANDOM NUMBERS
+  int unsigned state = 32'd12345;
+
+  function automatic real uniform();
+    state ^= state << 13;
+    state ^= state >> 17;
+    state ^= state << 5;
+    return (real'(state) + 1.0) / 4294967297.0;
+  endfunction
+
+  function automatic real gaussian();
+    real radius;
+    radius = $sqrt(-2.0 * $ln(uniform()));
+    return radius * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // BEHAVIOURAL COMPARATOR
+  // Offset threshold at the comparator input, rising with the trim code.
+  real offset_mv  = 0.0;
+  real noise_mv   = 0.0;
+  real step_mv    = 0.45;
+  int  skip_every = 0;     // every Nth period gives no done, 0 for none
+  bit  dead       = 1'b0;
+  int  period     = 0;
+  int  votes      = 0;     // done pulses while cal is high
+
+  function automatic real threshold_mv(logic [5:0] code);
+    return step_mv * (real'(code) - 41.0) + offset_mv;
+  endfunction
+
+  function automatic logic [5:0] expected_code();
+    logic [5:0] best;
+    best = 6'd0;
+    for (int c = 0; c < 64; c++)
+      if (threshold_mv(6'(c)) < 0.0) best = 6'(c);
+    return best;
+  endfunction
+
+  // With flips set, votes 1, 3 and 5 of every seven are inverted, so only a
+  // true majority of seven gives the right code.
+  bit  flips      = 1'b0;
+  bit  awake_off  = 1'b0;  // decisions with random d9 while en is low
+
+  always @(negedge clk) begin
+    period++;
+    if (!dead && !(skip_every != 0 && period % skip_every == 0) && (en || awake_off)) begin
+      #3;
+      if (cal && en) begin
+        d9 = (threshold_mv(trim) + noise_mv * gaussian()) < 0.0;
+        if (flips && votes % 7 inside {1, 3, 5}) d9 = ~d9;
+      end else begin
+        d9 = uniform() < 0.5;
+      end
+      #2;
+      if (cal && en) votes++;
+      done = 1'b1;
+    end
+  end
+
+  // The decision is cleared just after track starts, so a stale done is
+  // still high when the search updates cal.
+  always @(posedge clk) begin
+    #1;
+    done = 1'b0;
+    d9   = uniform() < 0.5;
+  end
+
+  // CLOCK ACTIVITY
+  int search_edges  = 0;
+  int capture_edges = 0;
+
+  always @(posedge dut.search_clk) search_edges++;
+  always @(posedge dut.capture_clk) capture_edges++;
+
+  // BOOKKEEPING
+  int passed = 0;
+  int failed = 0;
+
+  task automatic report(string name, bit ok, string detail);
+    if (ok) begin
+      passed++;
+      $display("PASS %s: %s", name, detail);
+    end else begin
+      failed++;
+      $display("FAIL %s: %s", name, detail);
+    end
+  endtask
+
+  task automatic cycles(int count);
+    repeat (count) @(posedge clk);
+    #2;
+  endtask
+
+  // Reset is released in the low phase, away from either clock edge.
+  task automatic release_reset();
+    rst_n = 1'b0;
+    cycles(3);
+    #40;
+    rst_n = 1'b1;
+  endtask
+
+  // Runs up to a limit of clk edges and notes when cal and caldone rise.
+  // Votes are counted from the rising edge of cal.
+  int cal_edge;
+  int caldone_edge;
+
+  task automatic watch(int limit);
+    logic cal_before;
+    cal_edge     = 0;
+    caldone_edge = 0;
+    cal_before   = cal;
+    for (int k = 1; k <= limit && caldone_edge == 0; k++) begin
+      cycles(1);
+      if (cal && !cal_before && cal_edge == 0) begin
+        cal_edge = k;
+        votes    = 0;
+      end
+      if (caldone) caldone_edge = k;
+      cal_before = cal;
+    end
+  endtask
+
+  task automatic setup_comparator(real offset, real noise, int skip, bit off);
+    offset_mv  = offset;
+    noise_mv   = noise;
+    skip_every = skip;
+    dead       = off;
+    flips      = 1'b0;
+    awake_off  = 1'b0;
+    votes      = 0;
+  endtask
+
+  // CASES
+  task automatic case_nominal();
+    string detail;
+    setup_comparator(0.3, 0.0, 0, 1'b0);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    watch(100);
+    detail = $sformatf("cal at edge %0d, caldone at edge %0d, %0d votes, code %0d (expected %0d)",
+                       cal_edge, caldone_edge, votes, trim, expected_code());
+    report("nominal", cal_edge == 6 && caldone_edge == 48 && votes == 42 && !cal
+           && trim == expected_code(), detail);
+  endtask
+
+  task automatic case_sweep();
+    int  misses;
+    int  worst_edge;
+    string detail;
+    misses     = 0;
+    worst_edge = 0;
+    calen = 1'b1;
+    en    = 1'b1;
+    for (int i = 0; i <= 44; i++) begin
+      setup_comparator(-22.0 + 1.003 * i, 0.0, 0, 1'b0);
+      release_reset();
+      watch(100);
+      if (caldone_edge == 0 || trim != expected_code()) misses++;
+      if (caldone_edge > worst_edge) worst_edge = caldone_edge;
+    end
+    detail = $sformatf("45 offsets from -22 to +22 mV, %0d wrong codes, latest caldone at edge %0d",
+                       misses, worst_edge);
+    report("offset_sweep", misses == 0 && worst_edge <= 80, detail);
+  endtask
+
+  task automatic case_noise();
+    int  worst;
+    int  error;
+    string detail;
+    worst = 0;
+    calen = 1'b1;
+    en    = 1'b1;
+    for (int i = 0; i < 20; i++) begin
+      setup_comparator(-8.0 + 0.83 * i, 0.4, 0, 1'b0);
+      release_reset();
+      watch(100);
+      error = int'(trim) - int'(expected_code());
+      if (error < 0) error = -error;
+      if (caldone_edge == 0) error = 64;
+      if (error > worst) worst = error;
+    end
+    detail = $sformatf("20 offsets with 0.4 mV rms noise, worst code error %0d", worst);
+    report("noise", worst <= 1, detail);
+  endtask
+
+  task automatic case_majority();
+    int    misses;
+    string detail;
+    misses = 0;
+    calen = 1'b1;
+    en    = 1'b1;
+    for (int i = 0; i < 9; i++) begin
+      setup_comparator(-9.0 + 2.27 * i, 0.0, 0, 1'b0);
+      flips = 1'b1;
+      release_reset();
+      watch(100);
+      if (caldone_edge == 0 || trim != expected_code()) misses++;
+    end
+    detail = $sformatf("9 offsets with three of every seven votes inverted, %0d wrong codes", misses);
+    report("majority", misses == 0, detail);
+  endtask
+
+  task automatic case_missing_done();
+    string detail;
+    setup_comparator(-3.1, 0.0, 3, 1'b0);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    watch(120);
+    detail = $sformatf("every third done missing, %0d votes, caldone at edge %0d, code %0d (expected %0d)",
+                       votes, caldone_edge, trim, expected_code());
+    report("missing_done", caldone_edge > 48 && votes == 42 && trim == expected_code(), detail);
+  endtask
+
+  task automatic case_dead_comparator();
+    bit    held;
+    string detail;
+    setup_comparator(5.0, 0.0, 0, 1'b1);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    held = 1'b1;
+    for (int k = 1; k <= 200; k++) begin
+      cycles(1);
+      if (caldone || trim != 6'd32) held = 1'b0;
+    end
+    detail = $sformatf("200 cycles without done, caldone %0b, cal %0b, code %0d", caldone, cal, trim);
+    report("dead_comparator", held && cal, detail);
+  endtask
+
+  task automatic case_enable_low_at_release();
+    bit    idle;
+    string detail;
+    setup_comparator(4.4, 0.0, 0, 1'b0);
+    awake_off = 1'b1;
+    calen = 1'b1;
+    en    = 1'b0;
+    release_reset();
+    idle = 1'b1;
+    for (int k = 1; k <= 100; k++) begin
+      cycles(1);
+      if (caldone || cal || trim != 6'd32) idle = 1'b0;
+    end
+    #30;
+    en = 1'b1;
+    watch(100);
+    detail = $sformatf("idle while en low %0b, after en rises cal at edge %0d, caldone at edge %0d, code %0d (expected %0d)",
+                       idle, cal_edge, caldone_edge, trim, expected_code());
+    report("enable_low_at_release", idle && caldone_edge != 0 && caldone_edge <= 80
+           && votes == 42 && trim == expected_code(), detail);
+  endtask
+
+  task automatic case_enable_drop_mid_search();
+    logic [5:0] held_code;
+    bit         held;
+    bit         restarted;
+    string      detail;
+    setup_comparator(-6.2, 0.0, 0, 1'b0);
+    awake_off = 1'b1;
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    cycles(25);
+    #30;
+    en = 1'b0;
+    cycles(3);
+    held_code = trim;
+    held = 1'b1;
+    for (int k = 1; k <= 30; k++) begin
+      cycles(1);
+      if (trim != held_code || caldone) held = 1'b0;
+    end
+    #30;
+    en = 1'b1;
+    cycles(3);
+    restarted = trim == 6'd32 && !cal && !caldone;
+    watch(100);
+    detail = $sformatf("held at code %0d for 30 cycles %0b, restarted from 32 %0b, caldone at edge %0d after en rises, code %0d (expected %0d)",
+                       held_code, held, restarted, caldone_edge + 3, trim, expected_code());
+    report("enable_drop_mid_search", held && held_code != 6'd32 && restarted
+           && caldone_edge != 0 && caldone_edge + 3 <= 80 && votes == 42 && trim == expected_code(), detail);
+  endtask
+
+  task automatic case_retrim_on_enable();
+    logic [5:0] first_code;
+    logic [5:0] first_expected;
+    bit         cleared;
+    string      detail;
+    setup_comparator(7.3, 0.0, 0, 1'b0);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    watch(100);
+    first_code     = trim;
+    first_expected = expected_code();
+    cycles(5);
+    #30;
+    en = 1'b0;
+    cycles(10);
+    setup_comparator(-2.4, 0.0, 0, 1'b0);
+    #30;
+    en = 1'b1;
+    cycles(3);
+    cleared = !caldone && trim == 6'd32;
+    watch(100);
+    detail = $sformatf("first code %0d (expected %0d), cleared by en rising %0b, second code %0d (expected %0d) at edge %0d",
+                       first_code, first_expected, cleared, trim, expected_code(), caldone_edge + 3);
+    report("retrim_on_enable", first_code == first_expected && cleared && caldone_edge != 0 && votes == 42
+           && trim == expected_code(), detail);
+  endtask
+
+  task automatic case_calen_low();
+    bit    quiet;
+    string detail;
+    setup_comparator(-5.0, 0.0, 0, 1'b0);
+    calen = 1'b0;
+    en    = 1'b1;
+    release_reset();
+    watch(10);
+    quiet = 1'b1;
+    for (int k = 1; k <= 60; k++) begin
+      cycles(1);
+      if (k == 20) begin
+        #30 en = 1'b0;
+      end
+      if (k == 30) begin
+        #30 en = 1'b1;
+      end
+      if (cal || !caldone || trim != 6'd32) quiet = 1'b0;
+    end
+    detail = $sformatf("caldone at edge %0d, cal never %0b, code %0d, %0d votes", caldone_edge, quiet, trim, votes);
+    report("calen_low", caldone_edge == 3 && cal_edge == 0 && quiet && votes == 0, detail);
+  endtask
+
+  task automatic case_calen_low_enable_low();
+    string detail;
+    setup_comparator(0.0, 0.0, 0, 1'b0);
+    calen = 1'b0;
+    en    = 1'b0;
+    release_reset();
+    watch(10);
+    detail = $sformatf("caldone at edge %0d, code %0d", caldone_edge, trim);
+    report("calen_low_enable_low", caldone_edge == 3 && cal_edge == 0 && trim == 6'd32, detail);
+  endtask
+
+  task automatic case_clock_stops();
+    int    search_count;
+    int    capture_count;
+    string detail;
+    setup_comparator(1.7, 0.0, 0, 1'b0);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    watch(100);
+    cycles(2);
+    search_count  = search_edges;
+    capture_count = capture_edges;
+    cycles(50);
+    search_count  = search_edges - search_count;
+    capture_count = capture_edges - capture_count;
+    detail = $sformatf("%0d search clock edges and %0d capture clock edges in 50 converting cycles",
+                       search_count, capture_count);
+    report("clock_stops", caldone && search_count == 0 && capture_count == 0, detail);
+  endtask
+
+  task automatic case_reset_mid_search();
+    bit    cleared;
+    string detail;
+    setup_comparator(-9.0, 0.0, 0, 1'b0);
+    calen = 1'b1;
+    en    = 1'b1;
+    release_reset();
+    cycles(30);
+    #10;
+    rst_n = 1'b0;
+    #1;
+    cleared = trim == 6'd32 && !cal && !caldone;
+    #29;
+    rst_n = 1'b1;
+    watch(100);
+    detail = $sformatf("cleared at once %0b, caldone at edge %0d, code %0d (expected %0d)",
+                       cleared, caldone_edge, trim, expected_code());
+    report("reset_mid_search", cleared && caldone_edge == 48 && trim == expected_code(), detail);
+  endtask
+
+  // SEQUENCE
+  initial begin
+    case_nominal();
+    case_sweep();
+    case_noise();
+    case_majority();
+    case_missing_done();
+    case_dead_comparator();
+    case_enable_low_at_release();
+    case_enable_drop_mid_search();
+    case_retrim_on_enable();
+    case_calen_low();
+    case_calen_low_enable_low();
+    case_clock_stops();
+    case_reset_mid_search();
+
+    $display("failures = %0d", failed);
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "logic bench failed");
+    stopped = 1'b1;
+  end
+
+endmodule

@@ -1,0 +1,3 @@
+# Convert test inputs
+
+Every .dat file here except ngspice_format.dat is written by make_cases.py (`python3 tests/cases/make_cases.py` from the project root). ngspice_format.dat is written by `ngspice -b ngspice_format.sp` in this folder, and shows the layout that wrdata gives with wr_singlescale and wr_vecnames. The test test_cases_are_current fails when a file no longer matches its generator.
