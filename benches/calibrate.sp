@@ -1,12 +1,10 @@
 KHUTA calibrate testbench: power-up trim, then the comparator offset before and after it
-.include $ROOT/spice/khuta_sequencer.spice
 
 * mode 0 runs the trim from reset release. mode 1 holds the search in reset, forces
-* the trim code to tforce and ramps the top plates through the bench resistors, one
-* decision a period, so the post step can read the offset off the ramp.
-.param mode=0 tforce=32 rampspan=6m rampcycles=60
+* the trim code to tforce and sets vtest across the top plates through the bench
+* resistors, for one decision; the control block bisects on vtest.
+.param mode=0 tforce=32 vtest=0
 .param tper=100n
-.param tramp={rampcycles*tper}
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -46,16 +44,21 @@ XCMP topp topn ckc qp qn ap an vdd 0 khuta_comparator
 XTRM ap an t5i t4i t3i t2i t1i t0i vdd 0 khuta_trim
 XCSW topp topn vcm calsw vdd 0 khuta_calswitch
 
-* SEQUENCER WITHOUT DAC
-* The bit paths see their ground halves at rest, as in calibration.
-XSEQ clk en calseq gps gns qp qn ap an
+* SEQUENCER SLICE
+* Timing, clock node and the two leading bit cells. In calibration only bit 9
+* decides and bit 8 only arms, so the other bit cells and the DAC drivers are left
+* out and their paths tied off. QP and QN carry the other eight bit cells' load.
+XTM clk en calseq gps gns cap9 0 clr clrb start trackon trk trkb calb done vdd 0 khuta_timing
+X9 vdd qp qn qnor clr calb bp9 bn9 cap9 ncap9 phi9 nli9 nhi9 pli9 vdd 0 khuta_bitcell wa=6.4 wb=25.6
+X8 cap9 qp qn qnor clr vdd bp8 bn8 cap8 ncap8 phi8 nli8 nhi8 pli8 vdd 0 khuta_bitcell wa=3.2 wb=12.8
+XCG start ncap9 ncap8 vdd vdd vdd vdd vdd vdd vdd vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ ckc trackon trk trkb
-+ phi9 phi8 phi7 phi6 phi5 phi4 phi3 phi2 phi1
-+ nhi9 nhi8 nhi7 nhi6 nhi5 nhi4 nhi3 nhi2 nhi1
-+ pli9 pli8 pli7 pli6 pli5 pli4 pli3 pli2
-+ nli9 nli8 nli7 nli6 nli5 nli4 nli3 nli2
-+ d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 done vdd 0 khuta_sequencer
++ qp qn ap an clrb qnor ckc vdd 0 khuta_clockgen
+CQP qp 0 50f
+CQN qn 0 50f
+XO9 bp9 o9 vdd 0 khuta_inv
+XB9 o9 d9 vdd 0 khuta_inv wp=2.52 wn=1.26
+CL9 d9 0 20f
 
 * START-UP SEARCH
 .model logic_in adc_bridge in_low=0.6 in_high=1.2 rise_delay=50p fall_delay=50p
@@ -94,51 +97,87 @@ XB1B t1x t1i vdd 0 khuta_inv
 XB0 t0_s t0x vdd 0 khuta_inv
 XB0B t0x t0i vdd 0 khuta_inv
 
-* OFFSET RAMP
+* OFFSET TEST INPUT
 * Open (1 Tohm) in mode 0; 1 kohm onto the top plates in mode 1.
-VRP rampp 0 pwl(0 {vcm-rampspan/4} {tramp} {vcm+rampspan/4})
-VRN rampn 0 pwl(0 {vcm+rampspan/4} {tramp} {vcm-rampspan/4})
-RRP rampp topp {mode > 0.5 ? 1k : 1e12}
-RRN rampn topn {mode > 0.5 ? 1k : 1e12}
-BVD vtopd 0 V = v(topp) - v(topn)
+VTP testp 0 {vcm+vtest/2}
+VTN testn 0 {vcm-vtest/2}
+RTP testp topp {mode > 0.5 ? 1k : 1e12}
+RTN testn topn {mode > 0.5 ? 1k : 1e12}
 
 * OUTPUT LOADS
 CLD done 0 20f
-CL9 d9 0 20f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vtopd)
+save v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * TRIM FROM RESET RELEASE
-tran 1n 8.5u
+* The run stops once CALDONE has risen; without it the run ends past the 80-cycle
+* limit.
+stop when v(caldone) gt 1.75
+tran 5n 8.5u
+delete all
 wrdata cal.dat v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-meas tran c5 find v(trim5) at=8.45u
-meas tran c4 find v(trim4) at=8.45u
-meas tran c3 find v(trim3) at=8.45u
-meas tran c2 find v(trim2) at=8.45u
-meas tran c1 find v(trim1) at=8.45u
-meas tran c0 find v(trim0) at=8.45u
+let last = length(time) - 1
 let half = 0.9
-let code = 32*(c5 > half) + 16*(c4 > half) + 8*(c3 > half) + 4*(c2 > half) + 2*(c1 > half) + (c0 > half)
+let code = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)
+let code = code + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
 
-* OFFSET AT THE TRIMMED CODE
+* OFFSET BISECTION
+* One decision a run at a forced code: a decision of 1 means the input is above
+* the offset. Seven halvings of +/-4 mV (trimmed) and +/-16 mV (mid code) give
+* 0.06 mV and 0.25 mV. Loop state is kept in variables, because every run starts
+* a new plot.
+set trimmed = "$&code"
+set decided = 1
 alterparam mode = 1
-alterparam tforce = $&code
-alterparam rampspan = 6m
-alterparam rampcycles = 60
-reset
-tran 1n 6.1u
-wrdata residual.dat v(clk) v(done) v(d9) v(vtopd)
+alterparam tforce = $trimmed
+set low = -4e-3
+set high = 4e-3
+repeat 7
+  let middle = ($low + $high)/2
+  set mid = "$&middle"
+  alterparam vtest = $mid
+  reset
+  tran 1n 95n
+  meas tran dnow find v(done) at=94n
+  meas tran dec find v(d9) at=94n
+  if dnow lt 0.9
+    set decided = 0
+  end
+  if dec gt 0.9
+    set high = "$mid"
+  else
+    set low = "$mid"
+  end
+end
+let residual_mv = ($low + $high)/2*1e3
+print residual_mv
 
-* OFFSET AT MID CODE
 alterparam tforce = 32
-alterparam rampspan = 30m
-alterparam rampcycles = 75
-reset
-tran 1n 7.6u
-wrdata untrimmed.dat v(clk) v(done) v(d9) v(vtopd)
+set low = -16e-3
+set high = 16e-3
+repeat 7
+  let middle = ($low + $high)/2
+  set mid = "$&middle"
+  alterparam vtest = $mid
+  reset
+  tran 1n 95n
+  meas tran dnow find v(done) at=94n
+  meas tran dec find v(d9) at=94n
+  if dnow lt 0.9
+    set decided = 0
+  end
+  if dec gt 0.9
+    set high = "$mid"
+  else
+    set low = "$mid"
+  end
+end
+let untrimmed_mv = ($low + $high)/2*1e3
+let decided = $decided
+print untrimmed_mv decided
 .endc
 .end

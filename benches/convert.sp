@@ -4,7 +4,7 @@ KHUTA convert testbench: power-up trim, then 32 DC levels across full scale
 
 .param fs=10e6
 .param tper={1/fs}
-.param startcycle=56
+.param startcycle=52
 .param tstop={(startcycle+32)*tper}
 .func lev(i) {-0.95+i*1.9/31}
 .func tchange(i) {(startcycle+i-2)*tper+tper/4+2n}
@@ -142,8 +142,8 @@ save v(clk) v(caldone) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v
 + v(xadc.gp) v(xadc.gn) v(xadc.gps) v(xadc.gns) v(xadc.topp) v(xadc.topn) i(vdd) i(vrefs)
 + v(kvdd) v(kvref) v(ktper) v(kstart)
 run
-let vdd = v(kvdd)[0]
-let vref = v(kvref)[0]
+let vddv = v(kvdd)[0]
+let vrefv = v(kvref)[0]
 let tper = v(ktper)[0]
 let startcycle = v(kstart)[0]
 set wr_singlescale
@@ -155,7 +155,7 @@ let tfrom = (startcycle-1)*tper
 let tto = (startcycle+31)*tper
 meas tran ivdd avg i(vdd) from=$&tfrom to=$&tto
 meas tran ivref avg i(vrefs) from=$&tfrom to=$&tto
-let power_uw = -(ivdd*vdd + ivref*vref)*1e6
+let power_uw = -(ivdd*vddv + ivref*vrefv)*1e6
 print power_uw
 
 * TRIM CODE AND VREF
@@ -165,10 +165,10 @@ meas tran t3 find v(trim3) at=$&tto
 meas tran t2 find v(trim2) at=$&tto
 meas tran t1 find v(trim1) at=$&tto
 meas tran t0 find v(trim0) at=$&tto
-let trim_code = 32*(t5 > vdd/2) + 16*(t4 > vdd/2) + 8*(t3 > vdd/2) + 4*(t2 > vdd/2) + 2*(t1 > vdd/2) + (t0 > vdd/2)
+let trim_code = 32*(t5 gt vddv/2) + 16*(t4 gt vddv/2) + 8*(t3 gt vddv/2) + 4*(t2 gt vddv/2) + 2*(t1 gt vddv/2) + (t0 gt vddv/2)
 print trim_code
 meas tran vref_min min v(vref) from=$&tfrom to=$&tto
-let vref_droop_mv = (vref - vref_min)*1e3
+let vref_droop_mv = (vrefv - vref_min)*1e3
 print vref_droop_mv
 
 * SAMPLING SWITCH STRESS
@@ -184,9 +184,9 @@ meas tran vgsn max vgs_n
 meas tran vgdn max vgd_n
 meas tran vsnp max vsense_p
 meas tran vsnn max vsense_n
-let switch_vgs_max_v = (vgsp > vgsn)*vgsp + (vgsp <= vgsn)*vgsn
-let switch_vgd_max_v = (vgdp > vgdn)*vgdp + (vgdp <= vgdn)*vgdn
-let sense_vds_max_v = (vsnp > vsnn)*vsnp + (vsnp <= vsnn)*vsnn
+let switch_vgs_max_v = (vgsp gt vgsn)*vgsp + (vgsp le vgsn)*vgsn
+let switch_vgd_max_v = (vgdp gt vgdn)*vgdp + (vgdp le vgdn)*vgdn
+let sense_vds_max_v = (vsnp gt vsnn)*vsnp + (vsnp le vsnn)*vsnn
 print switch_vgs_max_v switch_vgd_max_v sense_vds_max_v
 .endc
 .end

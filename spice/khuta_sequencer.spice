@@ -1,5 +1,4 @@
-* Asynchronous sequencer: clock input, START, the ten bit cells, the clock node and
-* the output stage. Bit k drives the DAC capacitor C(k-1).
+* Asynchronous sequencer. Bit k drives the DAC capacitor C(k-1).
 .subckt khuta_sequencer CLK EN CAL GPS GNS QP QN AP AN
 + LP8 LP7 LP6 LP5 LP4 LP3 LP2 LP1 LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1
 + CKC TRACKON TRK TRKB
@@ -9,35 +8,8 @@
 + NLI9 NLI8 NLI7 NLI6 NLI5 NLI4 NLI3 NLI2
 + D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 DONE VDD VSS
 
-* CLOCK AND MODE INPUTS
-XCI1 CLK CLKI VDD VSS khuta_inv wp=1.68 wn=0.84
-XCI2 CLKI CLKBUF VDD VSS khuta_inv wp=3.36 wn=1.68
-XENI EN ENB VDD VSS khuta_inv
-XCAI CAL CALB VDD VSS khuta_inv
-
-* TRACK CONTROL
-XTO1 CLKBUF EN CALB TON VDD VSS khuta_nand3
-XTO2 TON TRACKON VDD VSS khuta_inv wp=3.36 wn=1.68
-
-* BIT-CELL CLEAR
-XCL1 CLKI EN CLR VDD VSS khuta_nand2 wp=4 wn=4
-XCL2 CLR CLRB VDD VSS khuta_inv
-
-* START
-* Each sensed gate must fall below about 0.6 V, so the inverters have a strong NMOS
-* and a long PMOS; START can then never precede either sampling instant.
-XGP GPS GPL VDD VSS khuta_inv wp=0.42 wn=1 lenp=0.5
-XGN GNS GNL VDD VSS khuta_inv wp=0.42 wn=1 lenp=0.5
-XSA CLKI EN GPL GNL SAMPB VDD VSS khuta_nand4
-XSB SAMPB SAMPLED VDD VSS khuta_inv wp=1.68 wn=0.84
-
-* TRACKING UNITS
-XTK SAMPLED ENB CAL TRK VDD VSS khuta_nor3
-XTKB TRK TRKB VDD VSS khuta_inv wp=1.68 wn=0.84
-
-* START waits for the tracking units' drivers to take over, so the MSB is decided
-* on the attenuated sample and not on the raw one.
-XST SAMPB TRK START VDD VSS khuta_nor2
+* TIMING
+XTM CLK EN CAL GPS GNS CAP9 CAP0 CLR CLRB START TRACKON TRK TRKB CALB DONE VDD VSS khuta_timing
 
 * BIT CELLS
 X9 VDD QP QN QNOR CLR CALB BP9 BN9 CAP9 NCAP9 PHI9 NLI9 NHI9 PLI9 VDD VSS khuta_bitcell wa=6.4 wb=25.6
@@ -55,11 +27,6 @@ X0 CAP1 QP QN QNOR CLR VDD BP0 BN0 CAP0 NCAP0 PHI0 NLI0 NHI0 PLI0 VDD VSS khuta_
 XCG START NCAP9 NCAP8 NCAP7 NCAP6 NCAP5 NCAP4 NCAP3 NCAP2 NCAP1 NCAP0 CAP1
 + LP8 LP7 LP6 LP5 LP4 LP3 LP2 LP1 LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1
 + QP QN AP AN CLRB QNOR CKC VDD VSS khuta_clockgen
-
-* DONE
-* In calibration only bit 9 decides, so its capture flag stands in for bit 0's.
-XDM CAP9 CAL CAP0 CALB DONEB VDD VSS khuta_aoi22
-XDB DONEB DONE VDD VSS khuta_inv wp=2.52 wn=1.26
 
 * CODE OUTPUTS
 XO9 BP9 O9 VDD VSS khuta_inv

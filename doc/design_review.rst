@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who saw only the
+requirements and the plan and who worked concrete cases through it by hand. A second
+review of the plan added three cases (S1 to S3). Each row below gives the failing
+case, its severity, what the design does about it and the figure or run that shows
+it. A figure named here is printed by the bench before the dot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - In calibration the sampling switches stay off, so a START taken from the
+       sampled gates never comes, DONE never rises and the search rails the code.
+     - serious
+     - START is qualified by the sensed switch gates, which stay low in
+       calibration, so it follows the buffered CLK falling edge. Bit paths and the
+       bit 9 drivers are held off and bit 9's capture raises DONE. The search votes
+       only in periods with a fresh DONE.
+     - ``calibrate.done_count`` against ``calibrate.cal_periods``;
+       ``calibrate.residual_mv``; the search's own test (period without DONE)
+   * - R2
+     - Top-plate parasitics attenuate the DAC so a 2 Vpp sine clips.
+     - serious
+     - 26 units of the VREF half of C8 track their own input in track and return
+       to VREF after the sampling instant.
+     - ``convert.reach_v``
+   * - R3
+     - Sensing the boosted gate with logic puts over 3 V on a thin oxide.
+     - serious
+     - Each gate is sensed through an NMOS whose gate is on VDD, then by an
+       inverter that trips near 0.6 V.
+     - ``convert.sense_vds_max_v``
+   * - R4
+     - START never closed, and the recharge fought open paths.
+     - serious
+     - One foot NMOS under every discharge path, driven by the inverse of the
+       recharge pulse. START closes on bit 9's capture, bit k's path on bit
+       k-1's capture.
+     - ``convert.levels_ok`` at every corner
+   * - R5
+     - The comparator was re-clocked with its first stage still unbalanced.
+     - serious
+     - The recharge pulse ends only when both comparator outputs are back in
+       reset and both first-stage outputs are near VDD.
+     - ``comparator.memory_ok``
+   * - R6
+     - Bit paths gated by the driver starting to move clock the comparator on an
+       unsettled DAC.
+     - serious
+     - Each bit path is opened by the rising ground-half bottom plate itself
+       through an NMOS detector, and the drivers are LVT PMOS sized at ss_cold.
+       C0's path opens on bit 1's capture, because a one-unit step settles in
+       picoseconds.
+     - DAC residue figure not built yet (pending)
+   * - R7
+     - VREF droop at the worst step exceeds 0.25 LSB.
+     - moderate
+     - 500 pF of MOS decoupling on VREF inside the macro.
+     - ``convert.vref_droop_mv``; the droop error in LSB is not built yet
+   * - R8
+     - Reset released with EN low, EN falling mid-search, CALEN low.
+     - moderate
+     - The search holds while EN is low, restarts on EN rising with CALEN high,
+       and with CALEN low raises CALDONE one cycle after reset release.
+     - the search's own tests (``make logic-test``)
+   * - R9
+     - Gate-to-drain stress at track start with a full-scale step.
+     - moderate
+     - The boost is about 0.9 VDD and the stress is measured.
+     - ``convert.switch_vgd_max_v`` with a full-scale step before the first
+       level
+   * - R10
+     - Budgets at nominal capacitance.
+     - moderate
+     - Drivers sized with cap high at ss_cold.
+     - ``convert.timing_margin_ns`` at ss_cold
+   * - R11
+     - Trim range and step do not cover the drift of trim strength over corners.
+     - moderate
+     - Half range at least 9 mV at the weakest corner, step at most 0.7 mV at
+       the strongest.
+     - ``trim.trim_span_mv``, ``trim.trim_step_mv``, ``trim.trim_monotonic``
+   * - R12
+     - One sign-off run may take hours.
+     - moderate
+     - Faults aim at the short benches and the model run converts with CALEN low.
+     - CI time in the README
+   * - R13
+     - At 20 MS/s a 25 ns track phase leaves too little time to convert.
+     - moderate
+     - The 20 MS/s bench keeps the 25% duty cycle.
+     - ``convert.levels_ok`` at fs = 20 MHz (stretch row)
+   * - S1
+     - The input-tracking units follow the live input during the trim and inject
+       tens of millivolts into the comparator.
+     - serious
+     - Their switches are off and their drivers hold VREF whenever CAL is high.
+       The convert bench holds a full-scale input through the trim.
+     - ``convert.trim_code`` against ``calibrate.trim_code`` at typical
+   * - S2
+     - Timing and decision-time rows are judged on the schematic while the
+       specification asks for the extracted core.
+     - moderate
+     - The core is not drawn yet, so both rows stay pending until the extracted
+       netlist is loaded into the convert and comparator benches.
+     - pending rows ``timing`` and ``decision_time``
+   * - S3
+     - Nothing checks that the trim range covers three sigma at every corner.
+     - moderate
+     - Project rows hold the trim span at every corner and the untrimmed offset
+       as 3 sigma over ten samples.
+     - ``trim.trim_span_mv`` row; ``calibrate.untrimmed_mv`` 3 sigma row
