@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
 * CLOCK BUFFER
-* The second source adds the late edge of the memory case
+* CKC is high for 2.4 ns and low for 0.6 ns. The second source adds the late edge of the memory case.
 vclk clkin clkmid pulse(0 {vdd} 1n 100p 100p 2.4n 3n)
 vclkm clkmid 0 pulse(0 0 3n 100p 100p 10n 100n)
 rclk clkin clkr 50
@@ -88,6 +88,7 @@ let tan=0
 let good=0
 let late=0
 let later=0
+let tqf=0
 let decision_pos_ns=0
 let decision_neg_ns=0
 let decision_ns=0
@@ -111,6 +112,10 @@ let memory_mv=0
 let tlow=0
 let thigh=0
 let ckc_edge_ps=0
+let t10=0
+let t90=0
+let edges=vector(2)
+let output_edge_ps=0
 
 op
 let supply=v(vdda)
@@ -145,6 +150,8 @@ let offset_mv=offset*1000
 print offset_mv
 
 * DECISION AT 1 MV ABOUT THE OFFSET
+* The inputs are centred on the offset found above, which stands in for the trim, so the
+* figure keeps its meaning in mismatch runs.
 let sign=1
 let run=0
 while run < 2
@@ -165,23 +172,37 @@ while run < 2
   meas tran tfall when v(ckc)=$&half fall=1
   meas tran tap when v(ap)=$&ready rise=1 td=3.4n
   meas tran tan when v(an)=$&ready rise=1 td=3.4n
+  let tqf=-1
+  if sign > 0
+    meas tran tqf when v(qp)=$&low fall=1 td=3.4n
+  else
+    meas tran tqf when v(qn)=$&low fall=1 td=3.4n
+  end
   meas tran charge integ i(vdda) from=3.95n to=6.95n
   meas tran tlow when v(ckc)=$&low rise=1
   meas tran thigh when v(ckc)=$&high rise=1
+  let t10=-1
+  let t90=-1
   if sign > 0
+    meas tran t10 when v(qp)=$&low rise=1
+    meas tran t90 when v(qp)=$&high rise=1
     let good=(tqp gt 0) and ((tqn lt 0) or (tqn gt tfall))
     let late=tqp-tck
   else
+    meas tran t10 when v(qn)=$&low rise=1
+    meas tran t90 when v(qn)=$&high rise=1
     let good=(tqn gt 0) and ((tqp lt 0) or (tqp gt tfall))
     let late=tqn-tck
   end
+  let edges[run]=(t90-t10)*1e12
   if good
     let times[run]=late*1e9
   else
     let times[run]=99
   end
-  if (tap gt 0) and (tan gt 0)
+  if (tap gt 0) and (tan gt 0) and (tqf gt 0)
     let later=(tap gt tan)*tap+(tap le tan)*tan
+    let later=(later gt tqf)*later+(later le tqf)*tqf
     let resets[run]=(later-tfall)*1e9
   else
     let resets[run]=99
@@ -196,7 +217,8 @@ let decision_ns=vecmax(times)
 let reset_ns=vecmax(resets)
 let energy_fj=mean(energies)
 let ckc_edge_ps=(thigh-tlow)*1e12
-print decision_pos_ns decision_neg_ns decision_ns reset_ns energy_fj ckc_edge_ps
+let output_edge_ps=vecmax(edges)
+print decision_pos_ns decision_neg_ns decision_ns reset_ns energy_fj ckc_edge_ps output_edge_ps
 
 * MEMORY
 * A 100 mV residue is decided, then 1 mV of the other sign two nanoseconds later.

@@ -140,7 +140,7 @@ set num_threads=1
 save v(clk) v(caldone) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vref) v(inp) v(inn)
 + v(xadc.gp) v(xadc.gn) v(xadc.gps) v(xadc.gns) v(xadc.topp) v(xadc.topn) i(vdd) i(vrefs)
-+ v(kvdd) v(kvref) v(ktper) v(kstart)
++ v(kvdd) v(kvref) v(ktper) v(kstart) v(xadc.ckc) v(xadc.xseq.start) v(xadc.cali)
 run
 let vddv = v(kvdd)[0]
 let vrefv = v(kvref)[0]
@@ -149,6 +149,7 @@ let startcycle = v(kstart)[0]
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat v(clk) v(caldone) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata clocks.dat v(clk) v(xadc.cali) v(xadc.xseq.start) v(xadc.ckc) v(done)
 
 * POWER OVER THE 32 CONVERSIONS
 let tfrom = (startcycle-1)*tper

@@ -40,14 +40,18 @@ XC2 CKNB CK2 VDD VSS khuta_inv wp=2.52 wn=1.26
 XC3 CK2 CKC VDD VSS khuta_inv wp=8 wn=4
 
 * READY DETECT
-* The NAND is skewed so that it falls only with both first-stage outputs near VDD,
-* which ends the pulse only once the comparator holds no memory of its decision.
-XAH AP AN AHIB VDD VSS khuta_nand2 wp=1.68 wn=0.42
-XRD QP QN AHIB READY VDD VSS khuta_nor3
-XQN QP QN QNOR VDD VSS khuta_nor2
+* QP and QN see mirrored gates, because an unequal Miller load on the comparator
+* outputs was seen to bias decisions in the loop by a few millivolts.
+* The NAND falls only with both first-stage outputs above about 0.85 VDD, which
+* ends the pulse only once the comparator holds no memory of its decision. A
+* standard PMOS would let it fall at VDD - |Vtp|, near 0.75 VDD, so its pull-ups
+* are LVT against a weak NMOS stack.
+XAH AP AN AHIB VDD VSS khuta_clockgen_ready
+XRD QP QN AHIB READY VDD VSS khuta_clockgen_nor3
+XQN QP QN QNOR VDD VSS khuta_clockgen_nor2
 
 * PULSE LATCH
-XPX QP QN PULSE PX VDD VSS khuta_nor3
+XPX QP QN PULSE PX VDD VSS khuta_clockgen_nor3
 XPL READY PX PULSE VDD VSS khuta_nor2
 XPB PULSE PULSEB VDD VSS khuta_inv wp=4 wn=2
 
@@ -60,4 +64,36 @@ CCW CKN VSS 5f
 XDP CKN GP D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XDN CKN GN D VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCL D NCAP FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends
+
+* Two mirrored NMOS stacks of doubled length, so AP and AN see equal loads
+.subckt khuta_clockgen_ready AP AN Y VDD VSS
+XPA Y AP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPB Y AN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA1 Y AP N1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB1 N1 AN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB2 Y AN N2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA2 N2 AP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* NOR2 with QP and QN in both stack positions
+.subckt khuta_clockgen_nor2 A B Y VDD VSS
+XPA1 N1 A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB1 Y B N1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPB2 N2 B VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPA2 Y A N2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends
+
+* NOR3 with C on top and A, B mirrored below it
+.subckt khuta_clockgen_nor3 A B C Y VDD VSS
+XPC N0 C VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+XPA1 N1 A N0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPB1 Y B N1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPB2 N2 B N0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XPA2 Y A N2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

@@ -9,6 +9,8 @@ xinv1 T1 T1B VDD VSS khuta_trim_inv
 xinv0 T0 T0B VDD VSS khuta_trim_inv
 
 * SIDE SELECT
+* A unit is active while its control line is low. AP takes T[4:0] when T5 is high, and AN
+* takes the inverse of T[4:0] when T5 is low.
 xsel_p4 T5 T4 CP4 VDD VSS khuta_trim_nand16
 xsel_n4 T5B T4B CN4 VDD VSS khuta_trim_nand16
 xsel_p3 T5 T3 CP3 VDD VSS khuta_trim_nand8
@@ -89,13 +91,17 @@ xun0_0 AN CN0 VSS khuta_trim_unit
 .ends khuta_trim
 
 .subckt khuta_trim_unit G C VSS
-xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum gate, 0.32 fF between inverted and depleted
 .ends khuta_trim_unit
 
 .subckt khuta_trim_inv A Y VDD VSS
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xp Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends khuta_trim_inv
+
+* The channel charge of every unit flows through its control line as AP falls. Each gate is
+* scaled with its bit weight so that every unit sees the same drive, because a fixed-size
+* pull-up made the 16-unit bit weigh 1.3 units more than the 15 below it.
 
 .subckt khuta_trim_nand1 A B Y VDD VSS
 xna Y A MID VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
