@@ -50,3 +50,76 @@ Tracking driver missing from the simulated netlist
 The sign-off takes each listed cell and what it instantiates from its file, so a
 second subcircuit in a block file that no listed cell uses is dropped. The tracking
 driver is listed as a cell of its own.
+
+Decisions biased toward the last one inside the loop
+----------------------------------------------------
+
+On its own the comparator passed the memory case (0.11 mV of memory), but in the
+converter the LSB decisions went the way of the previous decision for inputs up to
+6 mV. Two causes were found. The NOR gates of the clock node took QP at the top of
+their PMOS stacks and QN below it, so the comparator outputs saw unequal Miller
+loads, and swapping the inputs flipped the wrong decisions. Those gates and the
+ready NAND now have mirrored stacks. The remaining bias came from a PMOS that
+equalized the latch outputs in reset, and that device was taken out. With both
+changes every decision of a typical conversion follows the sign of the top-plate
+difference down to 0.8 mV.
+
+Control block lines read as redirections
+----------------------------------------
+
+In an ngspice control block ``>`` in a ``let`` line is an output redirection, so
+comparisons silently wrote files and left their vectors undefined. The benches use
+``gt``, ``lt`` and ``le``.
+
+Bench constant shadowed a node
+------------------------------
+
+A control vector named ``vref`` replaced the node vector of the same name, and the
+VREF droop read 1 V. Control vectors that hold bench constants have names of their
+own.
+
+Bisection state lost between runs
+---------------------------------
+
+Every ``tran`` after ``reset`` starts a new plot, and vectors made with ``let`` in
+the old plot are no longer found. The calibrate bench keeps its bisection bounds in
+control variables (``set``), which live outside the plots.
+
+Comparator bench runs voided by a missed decision
+-------------------------------------------------
+
+A comparator that never decides leaves its timing measures empty, and the sign-off
+then voids the whole run instead of printing the miss. The bench sets defaults for
+those measures and they are listed as expected failures, so a broken comparator
+prints a decision time of 99 ns and a failed memory case.
+
+Trim far too strong
+-------------------
+
+With a strong tail the input pair sat in strong inversion, and the trim gave 37 mV
+of half range with 1.6 mV steps at tt. A 1.3 um tail, a 15/0.4 um pair and a
+3 um x 1 um PMOS gate load on AP and AN brought the half range to 9.5 mV at ss_cold
+and 17.3 mV at ff_hot, with steps of at most 0.62 mV.
+
+Trim step error at the 15-to-16 code
+------------------------------------
+
+The 16-unit bit weighed 1.3 units more than the 15 below it, because a fixed-size
+pull-up let its control line bounce. Every device of each bit's gate now scales
+with the bit weight.
+
+Comparator memory at ss_cold
+----------------------------
+
+After a 100 mV decision, -1 mV still decided QP at ss_cold, because the latch
+pull-down stayed on while BP was high and LP was still low at the next rising CKC.
+A clocked NMOS foot under the latch inputs fixed it.
+
+Calibration switch too resistive at ss_cold
+-------------------------------------------
+
+A transmission gate within the 5 fF off-state budget reaches only 3.8 to 6.9 kohm
+between the plates at ss_cold, against the 1 kohm aimed for. The plates still
+settle within a few percent of the 100 ns period (a differential time constant of
+about 10 ns), and the tracking units stay at VREF during the trim, so the switch
+was kept and the miss is recorded here.
