@@ -83,7 +83,95 @@ Operation
 Performance
 -----------
 
-PERFORMANCE_TABLE
+Figures from the sign-off run of commit f8cc294, all on the schematic with
+estimated wire loads (nothing extracted yet). Where one corner is named it is the
+worst of tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - DC levels converted, rising codes
+     - 32
+     - 32
+     - 32
+     - 32
+   * - Integral code error, best fit removed (LSB)
+     - 0.47
+     - 6.68
+     - 0.71
+     - 1.5 (tt), 2 (every corner)
+   * - Gain error (%)
+     - -2.68
+     - -3.03
+     - -2.09
+     -
+   * - Offset (LSB)
+     - 0.00
+     - -0.25
+     - -0.03
+     -
+   * - Reach, input mapped to code 0 or 1023 (V)
+     - 1.027
+     - 1.030
+     - 1.020
+     - at least 1.01
+   * - Timing margin, DONE to next track (ns)
+     - 50.8
+     - 39.2
+     - 55.8
+     - at least 10
+   * - Power at 10 MS/s, VDD and VREF (uW)
+     - 227
+     - 186
+     - 305
+     - 500 (tt)
+   * - Comparator decision at 1 mV (ns)
+     - 0.87
+     - 1.20
+     - 0.73
+     - 3
+   * - Residual offset after trim, 10 samples (mV)
+     - -0.53 to -0.09
+     - within +/-0.6
+     - within +/-0.6
+     - +/-1
+   * - Untrimmed offset sigma, 10 samples (mV)
+     - 2.90
+     - 2.98
+     - 2.99
+     - 3 (budget)
+   * - Trim half range (mV)
+     - 14.6
+     - 9.5
+     - 17.3
+     - at least 9
+   * - Largest trim step (mV)
+     - 0.52
+     - 0.34
+     - 0.62
+     - at most 0.7
+   * - Cycles from reset release to CALDONE
+     - 49
+     - 49
+     - 49
+     - 80
+   * - VREF droop during conversion (mV)
+     - 26
+     - 20
+     - 30
+     -
+   * - Sampling switch gate to drain, largest (V)
+     - 1.89
+     - 1.76
+     - 2.19
+     - 1.98 (plan)
+
+At 20 MS/s (12.5 ns track) all 32 levels convert at tt.
 
 Not characterised yet
 ---------------------

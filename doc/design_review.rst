@@ -59,7 +59,8 @@ it. A figure named here is printed by the bench before the dot.
        through an NMOS detector, and the drivers are LVT PMOS sized at ss_cold.
        C0's path opens on bit 1's capture, because a one-unit step settles in
        picoseconds.
-     - DAC residue figure not built yet (pending)
+     - ``convert.inl_max_lsb`` at ss_cold (6.7 LSB in the first sign-off run,
+       still open); the residue figure itself is not built yet (pending)
    * - R7
      - VREF droop at the worst step exceeds 0.25 LSB.
      - moderate
@@ -76,7 +77,8 @@ it. A figure named here is printed by the bench before the dot.
      - moderate
      - The boost is about 0.9 VDD and the stress is measured.
      - ``convert.switch_vgd_max_v`` with a full-scale step before the first
-       level
+       level: 2.19 V at ff_hot in the first sign-off run, so the case is still
+       open and the CMOS pre-track switch is the next step
    * - R10
      - Budgets at nominal capacitance.
      - moderate

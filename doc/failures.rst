@@ -123,3 +123,15 @@ between the plates at ss_cold, against the 1 kohm aimed for. The plates still
 settle within a few percent of the 100 ns period (a differential time constant of
 about 10 ns), and the tracking units stay at VREF during the trim, so the switch
 was kept and the miss is recorded here.
+
+Integral code error at ss_cold, first attempt
+---------------------------------------------
+
+The first sign-off run converted all 32 levels at every corner, but at ss_cold the
+integral code error reached 6.7 LSB against the 2 LSB row (0.47 LSB at tt and
+0.71 LSB at ff_hot). The codes jump by 27 to 40 instead of about 31 at the MSB and
+C7 transitions, so the large capacitors have not settled when the next decision is
+clocked. The bit path opens once the rising ground half turns on its NMOS detector,
+near 0.6 V of the 1.0 V step, and the LVT pull-ups are slowest at ss_cold. The row
+stays pending. The next attempts are a detector that trips nearer 0.9 VREF and wider
+C8 and C7 pull-ups.
