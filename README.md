@@ -73,8 +73,10 @@ Two commands do everything on a machine with the tools below:
 | `make convert` | Builds the start-up search for ngspice and runs the whole converter at the typical corner: the power-up trim, then 32 DC levels, printing the codes and the integral code error |
 | `make check` | The project's tests (code-error measurement, the search's own bench and reset test), then `signoff run signoff/khuta.toml`, whole |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. A whole
-CI run takes about 75 minutes on 8 cores, most of it the four convert runs (50, 53 and 55
+CI runs `.ci/run`, which installs the Python packages and calls `make check`. The
+whole of `.ci/run` on a clean clone of commit 1bddbe1 took 70 minutes on 8 cores and
+ended in `SIGNOFF OPEN` with 18 of 23 rows met, every miss listed in
+`signoff/pending` and both planted faults caught. Most of the time goes to the four convert runs (50, 53 and 55
 minutes at ff_hot, tt and ss_cold side by side with other simulations, 33 minutes
 for the 20 MS/s run) and the 33 calibrate runs (about 6 minutes each).
 
