@@ -30,7 +30,9 @@ with estimated wire loads; nothing is extracted yet and no figure comes from the
 model. That run also listed `timing` and `decision_time` in the pending file, which
 the sign-off refused because both pass on the schematic; they are now kept open
 under keys of the project's own (see `signoff/pending`). The comparator offset
-sigma row was added after that run.
+sigma row was added after that run; the CI run of commit 1bddbe1 measured it at
+1.86 mV over ten samples at tt (at most 3 mV, met) and repeated every other figure of
+this table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -62,7 +64,8 @@ sigma row was added after that run.
 The convert runs of that sign-off run also show, at every corner, one START and ten
 comparator clocks in each of the 32 conversions, DONE 49 ns (tt), 61 ns (ss_cold)
 and 44 ns (ff_hot) after the start of the period, and exactly one decision in each
-of the 42 calibration periods (read off the saved clock waveforms).
+of the 42 calibration periods. These counts were read off the saved clock waveforms
+(clocks.dat) with a script kept outside the repository; no bench prints them yet.
 
 ## Use
 
