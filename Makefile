@@ -7,6 +7,7 @@ CONFIG := signoff/khuta.toml
 all: rtl
 
 include mk/logic.mk
+include mk/layout.mk
 
 # MAIN JOB
 convert: rtl

@@ -23,6 +23,8 @@ CLOCK = "v(clk)"
 CALDONE = "v(caldone)"
 DONE = "v(done)"
 DATA = [f"v(d{bit})" for bit in range(BITS - 1, -1, -1)]  # MSB first
+START = "v(xadc.xseq.start)"
+CKC = "v(xadc.ckc)"
 
 
 @dataclass
@@ -50,15 +52,8 @@ def crossings(time, values, threshold):
     return at[rising], at[~rising]
 
 
-def decode_conversions(waveform, start_cycle, vdd, count=LEVELS):
-    threshold = vdd / 2
-    time = waveform.time
-    columns = [waveform.column(name) for name in [CLOCK, CALDONE, DONE] + DATA]
-    clock, caldone, done, data = columns[0], columns[1], columns[2], columns[3:]
-
-    # Conversion windows
+def conversion_windows(time, clock, threshold, start_cycle, count=LEVELS):
     clock_rises, clock_falls = crossings(time, clock, threshold)
-    done_rises, _ = crossings(time, done, threshold)
     windows = []
     for edge in range(start_cycle, start_cycle + count):
         if edge > clock_falls.size:
@@ -72,6 +67,16 @@ def decode_conversions(waveform, start_cycle, vdd, count=LEVELS):
         raise WaveformError(
             f"the waveform holds {len(windows)} conversion windows from CLK falling edge {start_cycle} on, "
             f"{count} are needed (CLK has {clock_falls.size} falling edges)")
+    return windows
+
+
+def decode_conversions(waveform, start_cycle, vdd, count=LEVELS):
+    threshold = vdd / 2
+    time = waveform.time
+    columns = [waveform.column(name) for name in [CLOCK, CALDONE, DONE] + DATA]
+    clock, caldone, done, data = columns[0], columns[1], columns[2], columns[3:]
+    windows = conversion_windows(time, clock, threshold, start_cycle, count)
+    done_rises, _ = crossings(time, done, threshold)
 
     calibrated = numpy.interp(windows[0][0], time, caldone) > threshold
 
@@ -89,6 +94,27 @@ def decode_conversions(waveform, start_cycle, vdd, count=LEVELS):
             code = 2 * code + int(numpy.interp(sample, time, bit) > threshold)
         conversions.append(Conversion(index, fall, rise, float(inside[-1]), code))
     return conversions, bool(calibrated)
+
+
+# CLOCK COUNTS
+# One START and one comparator clock for each of the ten bits, in every conversion.
+
+def count_clocks(waveform, start_cycle, vdd, count=LEVELS):
+    threshold = vdd / 2
+    time = waveform.time
+    windows = conversion_windows(time, waveform.column(CLOCK), threshold, start_cycle, count)
+    starts, _ = crossings(time, waveform.column(START), threshold)
+    clocks, _ = crossings(time, waveform.column(CKC), threshold)
+    start_counts = [int(numpy.count_nonzero((starts > fall) & (starts < rise))) for fall, rise in windows]
+    clock_counts = [int(numpy.count_nonzero((clocks > fall) & (clocks < rise))) for fall, rise in windows]
+    errors = [abs(clocks - BITS) + abs(starts - 1) for starts, clocks in zip(start_counts, clock_counts)]
+    return {
+        "count_errors": max(errors),
+        "starts_min": min(start_counts),
+        "starts_max": max(start_counts),
+        "clocks_min": min(clock_counts),
+        "clocks_max": max(clock_counts),
+    }
 
 
 # FIGURES
@@ -169,6 +195,8 @@ def parse_arguments(argv):
     parser.add_argument("--dir", type=Path, default=None,
                         help="run folder (default $SIGNOFF_DIR, then the current directory)")
     parser.add_argument("--file", default="convert.dat", help="wrdata file in the run folder")
+    parser.add_argument("--clocks", default=None,
+                        help="wrdata file of START and CKC in the run folder, whose edges are counted")
     parser.add_argument("--start-cycle", type=int, default=64,
                         help="CLK falling edge of the first conversion, counted from 1 at t = 0")
     parser.add_argument("--vdd", type=float, default=None,
@@ -209,6 +237,12 @@ def main(argv=None):
     except WaveformError as error:
         return fail(f"{path}: {error}")
     figures = measure(conversions, calibrated)
+    if arguments.clocks:
+        clock_path = folder / arguments.clocks
+        try:
+            figures.update(count_clocks(read_wrdata(clock_path), arguments.start_cycle, vdd))
+        except WaveformError as error:
+            return fail(f"{clock_path}: {error}")
 
     # NOTES
     if not calibrated:

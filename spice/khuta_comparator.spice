@@ -1,8 +1,8 @@
 .subckt khuta_comparator INP INN CKC QP QN AP AN VDD VSS
 
 * INPUT STAGE
-xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ Pelgrom at the kit's 3.4 mV.um: 1.6 mV a device, 2.2 mV the pair, 39 fF of gate
-xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=15 l=0.4 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ matches xin_p
+xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.44 times the old area for 2.5 mV offset sigma, same W/L so the same current
+xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches xin_p
 xtail TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ pair in moderate inversion, 1.2 ns at ss_cold
 xpre_ap AP CKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AP above 0.85 VDD 0.35 ns after CKC falls at ss_cold
 xpre_an AN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58

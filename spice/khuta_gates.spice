@@ -71,9 +71,11 @@ XMNC Y C N3 VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 XMND N3 D VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends
 
-.subckt khuta_tgate A B EN ENB VDD VSS wp=4 wn=2
-XMN A EN B VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XMP A ENB B VDD sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+* Low-threshold pair because a regular one is near 480 kohm at mid-rail at ss_cold, where
+* neither device clears its threshold with the body effect. This one stays under 4 kohm.
+.subckt khuta_tgate A B EN ENB VDD VSS wp=8 wn=4
+XMN A EN B VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMP A ENB B VDD sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends
 
 * Y = not((A and B and C) or D)

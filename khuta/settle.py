@@ -1,0 +1,227 @@
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from khuta.convert import crossings, supply
+from khuta.wrdata import WaveformError, read_wrdata
+
+BITS = 10
+FULL_SCALE_V = 2.0
+LSB_V = FULL_SCALE_V / 2**BITS  # differential, referred to the top plates without attenuation
+UNITS = 512  # units a side; top-plate parasitics are left out, which overstates both errors
+DONE_LEAD_S = 0.5e-9  # the settled state is read this long before CLK rises
+EDGE_FRACTION = 0.1  # of VDD, where CKC starts to rise and the comparator tail is still off
+
+CLOCK = "v(clk)"
+CKC = "v(xadc.ckc)"
+START = "v(xadc.xseq.start)"
+VREF = "v(vref)"
+TOPP = "v(xadc.topp)"
+TOPN = "v(xadc.topn)"
+
+# Bottom-plate groups: name suffix, units, the state it holds after the sampling
+# instant (True is VREF), and the capacitor index it belongs to.
+GROUPS = [
+    ("8h", 102, True, 8), ("8t", 26, True, 8), ("8l", 128, False, 8),
+    ("7h", 64, True, 7), ("7l", 64, False, 7),
+    ("6h", 32, True, 6), ("6l", 32, False, 6),
+    ("5h", 16, True, 5), ("5l", 16, False, 5),
+    ("4h", 8, True, 4), ("4l", 8, False, 4),
+    ("3h", 4, True, 3), ("3l", 4, False, 3),
+    ("2h", 2, True, 2), ("2l", 2, False, 2),
+    ("1h", 1, True, 1), ("1l", 1, False, 1),
+    ("0", 1, True, 0),
+]
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Edge:
+    conversion: int
+    index: int  # 0 is the MSB decision
+    time_s: float
+    residue_lsb: float
+    vref_lsb: float
+
+
+def plate(side, suffix):
+    return f"v(xadc.b{side}{suffix})"
+
+
+# ONE CONVERSION
+# Before the edge that decides bit 9-e, the capacitors C8 down to C(9-e) have moved.
+# Each group's target is then the rail it ends the conversion on, and its initial
+# rail otherwise. The residue error is the charge the groups still owe their rails at
+# the edge, and the VREF error is the VREF deviation from its settled value times the
+# units on VREF, both over the units of a side.
+
+def targets_at(edge_index, final_high):
+    moved = set(range(8, 8 - edge_index, -1))
+    return {(side, suffix): (final_high[(side, suffix)] if cap in moved else initial)
+            for side in "pn" for suffix, _, initial, cap in GROUPS}
+
+
+def edge_errors(waveform, instant, targets, vref_settled):
+    time = waveform.time
+    vref = float(numpy.interp(instant, time, waveform.column(VREF)))
+    owed = {"p": 0.0, "n": 0.0}
+    on_vref = {"p": 0, "n": 0}
+    for side in "pn":
+        for suffix, units, _, _ in GROUPS:
+            high = targets[(side, suffix)]
+            rail = vref if high else 0.0
+            value = float(numpy.interp(instant, time, waveform.column(plate(side, suffix))))
+            owed[side] += units * (value - rail)
+            on_vref[side] += units if high else 0
+    residue = (owed["p"] - owed["n"]) / UNITS
+    vref_error = (vref - vref_settled) * (on_vref["p"] - on_vref["n"]) / UNITS
+    return abs(residue) / LSB_V, abs(vref_error) / LSB_V
+
+
+def measure(waveform, vdd, vref_nominal):
+    time = waveform.time
+    threshold = vdd / 2
+    clock_rises, clock_falls = crossings(time, waveform.column(CLOCK), threshold)
+    ckc_rises, _ = crossings(time, waveform.column(CKC), threshold)
+    ckc_starts, _ = crossings(time, waveform.column(CKC), EDGE_FRACTION * vdd)
+    start_rises, _ = crossings(time, waveform.column(START), threshold)
+    if not clock_falls.size:
+        raise MeasureError("CLK never falls, so no conversion was run")
+
+    edges, clock_counts, start_counts, dips, track_dips = [], [], [], [], []
+    for number, fall in enumerate(clock_falls):
+        later = clock_rises[clock_rises > fall]
+        if not later.size:
+            break
+        rise = later[0]
+        clocks = ckc_rises[(ckc_rises > fall) & (ckc_rises < rise)]
+        starts = start_rises[(start_rises > fall) & (start_rises < rise)]
+        clock_counts.append(int(clocks.size))
+        start_counts.append(int(starts.size))
+
+        end = rise - DONE_LEAD_S
+        vref_settled = float(numpy.interp(end, time, waveform.column(VREF)))
+        vref = waveform.column(VREF)
+        inside = (time > fall) & (time < rise)
+        dips.append(vref_settled - float(numpy.min(vref[inside])) if inside.any() else 0.0)
+        track = (time > rise) & (time < rise + (fall - clock_falls[number - 1] if number else 0.0) / 4)
+        if track.any():
+            track_dips.append(vref_settled - float(numpy.min(vref[track])))
+        final_high = {}
+        for side in "pn":
+            for suffix, _, _, _ in GROUPS:
+                value = float(numpy.interp(end, time, waveform.column(plate(side, suffix))))
+                final_high[(side, suffix)] = value > vref_nominal / 2
+        instants = [ckc_starts[ckc_starts <= clock][-1] for clock in clocks[:BITS]]
+        for index, instant in enumerate(instants):
+            residue, vref_error = edge_errors(waveform, instant, targets_at(index, final_high), vref_settled)
+            edges.append(Edge(number, index, float(instant), residue, vref_error))
+    if not clock_counts:
+        raise MeasureError("no conversion window closes inside the waveform")
+    if not edges:
+        raise MeasureError("no comparator clock edge inside any conversion")
+
+    # The MSB is decided on the sample itself, while the tracking units return to VREF.
+    # Their return only shrinks the residue toward its attenuated value with its sign
+    # kept, so that edge is held as a fraction of the residue.
+    steps = [edge for edge in edges if edge.index > 0]
+    if not steps:
+        raise MeasureError("no comparator clock edge after a DAC step")
+    msb_ratios = []
+    for edge in edges:
+        if edge.index == 0:
+            difference = abs(float(numpy.interp(edge.time_s, time, waveform.column(TOPP))
+                                   - numpy.interp(edge.time_s, time, waveform.column(TOPN))))
+            msb_ratios.append(edge.residue_lsb * LSB_V / max(difference, 1e-12) * 100)
+    if not msb_ratios:
+        raise MeasureError("no MSB decision in any conversion")
+
+    worst_residue = max(steps, key=lambda edge: edge.residue_lsb)
+    worst_vref = max(edges, key=lambda edge: edge.vref_lsb)
+    figures = {
+        "dac_residue_lsb": worst_residue.residue_lsb,
+        "dac_residue_edge": worst_residue.index,
+        "vref_error_lsb": worst_vref.vref_lsb,
+        "vref_error_edge": worst_vref.index,
+        "msb_error_pct": max(msb_ratios),
+        "vref_dip_conversion_mv": max(dips) * 1e3,
+        "vref_dip_track_mv": max(track_dips) * 1e3 if track_dips else 0.0,
+        "conversions": len(clock_counts),
+        "count_errors": max(abs(clocks - BITS) + abs(starts - 1)
+                            for clocks, starts in zip(clock_counts, start_counts)),
+        "clocks_min": min(clock_counts),
+        "clocks_max": max(clock_counts),
+        "starts_min": min(start_counts),
+        "starts_max": max(start_counts),
+    }
+    return figures, edges
+
+
+# COMMAND LINE
+
+def parse_arguments(argv):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m khuta.settle",
+        description="DAC residue and VREF error at each comparator clock edge of the settle testbench.")
+    parser.add_argument("--dir", type=Path, default=None,
+                        help="run folder (default $SIGNOFF_DIR, then the current directory)")
+    parser.add_argument("--file", default="settle.dat", help="wrdata file in the run folder")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="logic supply in V (default $SIGNOFF_VDD, then 1.8)")
+    parser.add_argument("--vref", type=float, default=None,
+                        help="reference in V (default $SIGNOFF_VREF, then 1.0)")
+    parser.add_argument("--edges", action="store_true", help="also print every edge")
+    return parser.parse_args(argv)
+
+
+def reference(argument):
+    if argument is not None:
+        return argument
+    text = os.environ.get("SIGNOFF_VREF", "").strip()
+    try:
+        return float(text) if text else 1.0
+    except ValueError:
+        return None
+
+
+def fail(message):
+    print(f"settle: error: {message}", file=sys.stderr)
+    return 1
+
+
+def main(argv=None):
+    arguments = parse_arguments(argv)
+    vdd = supply(arguments.vdd)
+    vref = reference(arguments.vref)
+    if vdd is None or not vdd > 0:
+        return fail(f"no usable VDD (SIGNOFF_VDD={os.environ.get('SIGNOFF_VDD')!r})")
+    if vref is None or not vref > 0:
+        return fail(f"no usable VREF (SIGNOFF_VREF={os.environ.get('SIGNOFF_VREF')!r})")
+
+    folder = arguments.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    path = folder / arguments.file
+    try:
+        waveform = read_wrdata(path)
+        figures, edges = measure(waveform, vdd, vref)
+    except (WaveformError, MeasureError) as error:
+        return fail(f"{path}: {error}")
+
+    if arguments.edges:
+        for edge in edges:
+            print(f"conversion {edge.conversion} edge {edge.index} at {edge.time_s * 1e9:.3f} ns: "
+                  f"residue {edge.residue_lsb:.3f} LSB, vref {edge.vref_lsb:.3f} LSB")
+    for name, value in figures.items():
+        text = str(value) if isinstance(value, int) else f"{value:.4f}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
