@@ -2,7 +2,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/khuta.toml
 
-.PHONY: all convert check test signoff lock clean
+CORE_CONFIG := signoff/core.toml
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cap_low ff_cap_high
+CROSSING_BENCHES := comparator trim settle calibrate
+MISMATCH_SEEDS := 3
+
+.PHONY: all convert check test signoff lock clean crossings mismatch
 
 all: rtl
 
@@ -17,8 +22,37 @@ convert: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: rtl test logic-test logic-reset
-	$(SIGNOFF) run $(CONFIG)
+# The drawn core and the converter share no run, so the core runs beside the converter.
+check: rtl layout test logic-test logic-reset
+	@mkdir -p build
+	( $(SIGNOFF) run $(CORE_CONFIG) > build/core-signoff.log 2>&1; echo $$? > build/core-signoff.status ) & \
+	$(SIGNOFF) run $(CONFIG); status=$$?; wait; \
+	echo "== $(CORE_CONFIG)"; cat build/core-signoff.log; \
+	test $$status -eq 0 && test "$$(cat build/core-signoff.status)" = 0
+
+# LONGER RUNS, OUTSIDE CI
+# Each block's shortest bench at the crossings of the supply, temperature and
+# passive ranges, one bench a worker, since corners of one bench share a folder.
+crossings: rtl layout
+	@mkdir -p build/crossings
+	$(MAKE) -j 5 $(CROSSING_BENCHES:%=crossing-%) crossing-core
+
+crossing-%:
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim crossings/khuta.toml $* --corner $$corner --samples 0; \
+	done > build/crossings/$*.log 2>&1 || true
+	grep -h "^row\|^$* " build/crossings/$*.log
+
+crossing-core:
+	for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim crossings/core.toml comparator --corner $$corner; \
+	done > build/crossings/core.log 2>&1 || true
+	grep -h "^row\|^comparator " build/crossings/core.log
+
+# Whole converter at the typical corner with DAC and comparator mismatch drawn
+mismatch: rtl layout
+	@mkdir -p build/mismatch
+	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples $(MISMATCH_SEEDS) 2>&1 | tee build/mismatch/convert.log
 
 lock:
 	$(SIGNOFF) lock

@@ -49,11 +49,12 @@ XCSW topp topn vcm calsw vdd 0 khuta_calswitch
 * decides and bit 8 only arms, so the other bit cells and the DAC drivers are left
 * out and their paths tied off. QP and QN carry the other eight bit cells' load.
 XTM clk en calseq gps gns cap9 0 clr clrb start trackon trk trkb calb done vdd 0 khuta_timing
-X9 vdd qp qn qnor clr calb bp9 bn9 cap9 ncap9 phi9 nli9 nhi9 pli9 vdd 0 khuta_bitcell wa=6.4 wb=25.6
-X8 cap9 qp qn qnor clr vdd bp8 bn8 cap8 ncap8 phi8 nli8 nhi8 pli8 vdd 0 khuta_bitcell wa=3.2 wb=12.8
+X9 vdd qp qn qnor ckcb clr calb bp9 bn9 cap9 ncap9 phi9 nli9 nhi9 pli9 vdd 0 khuta_bitcell wa=6.4 wb=25.6
+X8 cap9 qp qn qnor ckcb clr vdd bp8 bn8 cap8 ncap8 phi8 nli8 nhi8 pli8 vdd 0 khuta_bitcell wa=3.2 wb=12.8
 XCG start ncap9 ncap8 vdd vdd vdd vdd vdd vdd vdd vdd 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + qp qn ap an clrb qnor ckc vdd 0 khuta_clockgen
+XCB ckc ckcb vdd 0 khuta_inv wp=2.52 wn=1.26
 CQP qp 0 50f
 CQN qn 0 50f
 XO9 bp9 o9 vdd 0 khuta_inv

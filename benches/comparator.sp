@@ -5,14 +5,16 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
 * CLOCK BUFFER
-* CKC is high for 2.4 ns and low for 0.6 ns. The second source adds the late edge of the memory case.
-vclk clkin clkmid pulse(0 {vdd} 1n 100p 100p 2.4n 3n)
+* CKC is high for 3.4 ns, so a decision up to the 3 ns limit is seen, and low for 0.6 ns.
+* The second source adds the late edge of the memory case.
+* The last two stages are sized as the clock node's own CKC buffer.
+vclk clkin clkmid pulse(0 {vdd} 1n 100p 100p 3.4n 4n)
 vclkm clkmid 0 pulse(0 0 3n 100p 100p 10n 100n)
 rclk clkin clkr 50
-xbuf1n clkb clkr 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbuf1p clkb clkr vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xbuf2n ckc clkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xbuf2p ckc clkb vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuf1n clkb clkr 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xbuf1p clkb clkr vddl vddl sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xbuf2n ckc clkb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf2p ckc clkb vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC TOP PLATES
 * The top plates are held through 10 kohm, and a step on the bottom plates stands in for a DAC move.
@@ -136,7 +138,7 @@ while step < 14
   let vn=vcmv-mid/2
   alter @vip[pulse]=[ $&vp $&vp 0.2n 100p 100p 1.8n 100n ]
   alter @vin[pulse]=[ $&vn $&vn 0.2n 100p 100p 1.8n 100n ]
-  tran 20p 3.35n
+  tran 20p 4.35n
   let decide=v(qp)[length(v(qp))-1]-v(qn)[length(v(qn))-1]
   if decide > 0
     let hi=mid
@@ -159,7 +161,7 @@ while run < 2
   let vn=vcmv-(offset+sign*0.001)/2
   alter @vip[pulse]=[ $&vp $&vp 0.2n 100p 100p 1.8n 100n ]
   alter @vin[pulse]=[ $&vn $&vn 0.2n 100p 100p 1.8n 100n ]
-  tran 5p 7n
+  tran 5p 8n
   let tck=-1
   let tqp=-1
   let tqn=-1
@@ -170,15 +172,15 @@ while run < 2
   meas tran tqp when v(qp)=$&half rise=1
   meas tran tqn when v(qn)=$&half rise=1
   meas tran tfall when v(ckc)=$&half fall=1
-  meas tran tap when v(ap)=$&ready rise=1 td=3.4n
-  meas tran tan when v(an)=$&ready rise=1 td=3.4n
+  meas tran tap when v(ap)=$&ready rise=1 td=4.4n
+  meas tran tan when v(an)=$&ready rise=1 td=4.4n
   let tqf=-1
   if sign > 0
-    meas tran tqf when v(qp)=$&low fall=1 td=3.4n
+    meas tran tqf when v(qp)=$&low fall=1 td=4.4n
   else
-    meas tran tqf when v(qn)=$&low fall=1 td=3.4n
+    meas tran tqf when v(qn)=$&low fall=1 td=4.4n
   end
-  meas tran charge integ i(vdda) from=3.95n to=6.95n
+  meas tran charge integ i(vdda) from=4.95n to=7.95n
   meas tran tlow when v(ckc)=$&low rise=1
   meas tran thigh when v(ckc)=$&high rise=1
   let t10=-1
@@ -221,12 +223,13 @@ let output_edge_ps=vecmax(edges)
 print decision_pos_ns decision_neg_ns decision_ns reset_ns energy_fj ckc_edge_ps output_edge_ps
 
 * MEMORY
-* A 100 mV residue is decided, then 1 mV of the other sign two nanoseconds later.
-* CKC is low for 0.6 ns between the two and stays high for the second decision.
+* A 100 mV residue is decided, then 1 mV of the other sign 3 ns later. CKC is low for
+* 0.9 ns between the two, under the shortest reset that the loop gives on the
+* extracted core (1.4 ns at ff_hot), and stays high for the second decision.
 * The second threshold is also found by bisection, and its shift toward the first
 * decision is printed as memory_mv.
-alter @vclk[pulse]=[ 0 $&supply 1n 100p 100p 1.4n 100n ]
-alter @vclkm[pulse]=[ 0 $&supply 3n 100p 100p 10n 100n ]
+alter @vclk[pulse]=[ 0 $&supply 1n 100p 100p 2n 100n ]
+alter @vclkm[pulse]=[ 0 $&supply 4n 100p 100p 10n 100n ]
 let sign=1
 let memory_ok=1
 let run=0
@@ -247,13 +250,13 @@ while run < 2
     let vn1=vcmv-large/2
     let bp1=(large-small)/2
     let bn1=-(large-small)/2
-    alter @vip[pulse]=[ $&vp0 $&vp1 0.2n 100p 100p 1.8n 100n ]
-    alter @vin[pulse]=[ $&vn0 $&vn1 0.2n 100p 100p 1.8n 100n ]
-    alter @vbp[pulse]=[ 0 $&bp1 0.2n 100p 100p 1.8n 100n ]
-    alter @vbn[pulse]=[ 0 $&bn1 0.2n 100p 100p 1.8n 100n ]
-    tran 10p 5.4n
-    meas tran firstp find v(qp) at=2.45n
-    meas tran firstn find v(qn) at=2.45n
+    alter @vip[pulse]=[ $&vp0 $&vp1 0.2n 100p 100p 2.4n 100n ]
+    alter @vin[pulse]=[ $&vn0 $&vn1 0.2n 100p 100p 2.4n 100n ]
+    alter @vbp[pulse]=[ 0 $&bp1 0.2n 100p 100p 2.4n 100n ]
+    alter @vbn[pulse]=[ 0 $&bn1 0.2n 100p 100p 2.4n 100n ]
+    tran 10p 6.4n
+    meas tran firstp find v(qp) at=3.05n
+    meas tran firstn find v(qn) at=3.05n
     let first=sign*(firstp-firstn)
     let second=v(qp)[length(v(qp))-1]-v(qn)[length(v(qn))-1]
     if first < half

@@ -5,12 +5,13 @@ vdda vdda 0 {vdd}
 vddl vddl 0 {vdd}
 
 * CLOCK BUFFER
-vclk clkin 0 pulse(0 {vdd} 0.3n 100p 100p 2.4n 3n)
+* Sized as the clock node's own CKC buffer, with 3.4 ns for a decision.
+vclk clkin 0 pulse(0 {vdd} 0.3n 100p 100p 3.4n 4n)
 rclk clkin clkr 50
-xbuf1n clkb clkr 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xbuf1p clkb clkr vddl vddl sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-xbuf2n ckc clkb 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xbuf2p ckc clkb vddl vddl sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xbuf1n clkb clkr 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xbuf1p clkb clkr vddl vddl sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
+xbuf2n ckc clkb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbuf2p ckc clkb vddl vddl sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * DAC TOP PLATES
 vip ips 0 {vcm}
@@ -136,7 +137,7 @@ while code < 64
       let vn=vcmv-mid/2
       alter vip dc=$&vp
       alter vin dc=$&vn
-      tran 40p 2.65n
+      tran 40p 3.65n
       let decide=v(qp)[length(v(qp))-1]-v(qn)[length(v(qn))-1]
       if decide > 0
         let hi=mid

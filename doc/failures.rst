@@ -135,3 +135,30 @@ clocked. The bit path opens once the rising ground half turns on its NMOS detect
 near 0.6 V of the 1.0 V step, and the LVT pull-ups are slowest at ss_cold. The row
 stays pending. The next attempts are a detector that trips nearer 0.9 VREF and wider
 C8 and C7 pull-ups.
+
+Tracking units left behind at ss_cold
+-------------------------------------
+
+The settle bench showed the sampled difference off by up to 9 mV at ss_cold for an
+input of 0.5 mV, with the sign of the previous conversion, and the MSB decided the
+wrong way for inputs beside 0 V. The bottom plates of the 26 input-tracking units
+did not follow the input during track. Their transmission gate was built from
+regular devices, and at 1.62 V and -40 C neither device clears its threshold with
+the body effect near mid-rail, so the gate measured 480 kohm at 0.9 V against
+0.75 kohm at 0.4 V. The plates stalled 60 to 100 mV from the input, and their charge
+error depended on where the last conversion had left them. This is also the most
+likely cause of the 6.7 LSB integral code error of the first sign-off run at
+ss_cold, since the error follows the level sequence. The gate is now a low-threshold
+pair (4 um NMOS, 8 um x 0.35 um PMOS), at most 6.3 kohm over the input range at
+ss_cold, and the tracking error at the MSB edge fell to 0.003 LSB for inputs beside
+0 V. The regular-threshold gate is kept as a planted fault, caught by the DAC
+residue row.
+
+DAC residue read after the comparator had started
+-------------------------------------------------
+
+The first residue figure was read where CKC crosses half the supply. By then the
+tail conducts and the input pair's kickback has moved the top plates, and the held
+bottom plates follow them, so the figure read 0.6 LSB at every corner while the
+plates had settled. The residue is now read where CKC passes 10% of VDD, before the
+tail turns on.

@@ -15,6 +15,7 @@ LSB_V = FULL_SCALE_V / 2**BITS  # differential, referred to the top plates witho
 UNITS = 512  # units a side; top-plate parasitics are left out, which overstates both errors
 DONE_LEAD_S = 0.5e-9  # the settled state is read this long before CLK rises
 EDGE_FRACTION = 0.1  # of VDD, where CKC starts to rise and the comparator tail is still off
+MSB_SHARE = 0.1  # of the residue, allowed at the MSB edge for the returning tracking units
 
 CLOCK = "v(clk)"
 CKC = "v(xadc.ckc)"
@@ -130,17 +131,17 @@ def measure(waveform, vdd, vref_nominal):
 
     # The MSB is decided on the sample itself, while the tracking units return to VREF.
     # Their return only shrinks the residue toward its attenuated value with its sign
-    # kept, so that edge is held as a fraction of the residue.
+    # kept, so that edge is allowed a tenth of the residue on top of the step limit.
     steps = [edge for edge in edges if edge.index > 0]
     if not steps:
         raise MeasureError("no comparator clock edge after a DAC step")
-    msb_ratios = []
+    msb_excess = []
     for edge in edges:
         if edge.index == 0:
             difference = abs(float(numpy.interp(edge.time_s, time, waveform.column(TOPP))
                                    - numpy.interp(edge.time_s, time, waveform.column(TOPN))))
-            msb_ratios.append(edge.residue_lsb * LSB_V / max(difference, 1e-12) * 100)
-    if not msb_ratios:
+            msb_excess.append(edge.residue_lsb - MSB_SHARE * difference / LSB_V)
+    if not msb_excess:
         raise MeasureError("no MSB decision in any conversion")
 
     worst_residue = max(steps, key=lambda edge: edge.residue_lsb)
@@ -150,7 +151,7 @@ def measure(waveform, vdd, vref_nominal):
         "dac_residue_edge": worst_residue.index,
         "vref_error_lsb": worst_vref.vref_lsb,
         "vref_error_edge": worst_vref.index,
-        "msb_error_pct": max(msb_ratios),
+        "msb_excess_lsb": max(0.0, max(msb_excess)),
         "vref_dip_conversion_mv": max(dips) * 1e3,
         "vref_dip_track_mv": max(track_dips) * 1e3 if track_dips else 0.0,
         "conversions": len(clock_counts),

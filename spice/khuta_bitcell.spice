@@ -1,11 +1,13 @@
 * ARM   previous bit captured (tie high for the MSB)
+* CKCB  inverse of the comparator clock
 * GATE  low holds this bit's DAC drivers at reset (calibration)
-.subckt khuta_bitcell ARM QP QN QNOR CLR GATE BP BN CAP NCAP PHI NLI NHI PLI VDD VSS wa=0.84 wb=0.84
+.subckt khuta_bitcell ARM QP QN QNOR CKCB CLR GATE BP BN CAP NCAP PHI NLI NHI PLI VDD VSS wa=0.84 wb=0.84
 
 * ARMING LATCH
-* The bit arms only once the comparator has returned to reset after the previous
-* capture, so the decision that set the previous bit can never set this one.
-XRA ARM QNOR RDY RX VDD VSS khuta_aoi21
+* The bit arms in the reset phase after the previous capture, with CKC low and both
+* comparator outputs back low. QNOR alone let a slow decision pass on: at mid-level it
+* read as reset while the previous bit was already capturing.
+XRA ARM CKCB QNOR RDY RX VDD VSS khuta_aoi31
 XRB RX CLR RDY VDD VSS khuta_nor2
 
 * DECISION LATCHES

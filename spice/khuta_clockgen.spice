@@ -35,8 +35,10 @@ XB1 CKN CAP1 B1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 XB2 B1 NCAP0 FOOT VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPARATOR CLOCK
-XC1 CKN CKNB VDD VSS khuta_inv wp=0.84 wn=0.42
-XC2 CKNB CK2 VDD VSS khuta_inv wp=2.52 wn=1.26
+* Fanout of about 2.5 a stage, because the drawn CKN and CKC wiring doubled the
+* clock edges with the first sizes.
+XC1 CKN CKNB VDD VSS khuta_inv wp=2 wn=1
+XC2 CKNB CK2 VDD VSS khuta_inv wp=5.04 wn=2.52
 XC3 CK2 CKC VDD VSS khuta_inv wp=8 wn=4
 
 * READY DETECT
@@ -52,11 +54,8 @@ XQN QP QN QNOR VDD VSS khuta_clockgen_nor2
 
 * PULSE LATCH
 XPX QP QN PULSE PX VDD VSS khuta_clockgen_nor3
-XPL READY PX PULSE VDD VSS khuta_nor2
-XPB PULSE PULSEB VDD VSS khuta_inv wp=4 wn=2
-
-* Clock node wiring, estimated
-CCW CKN VSS 5f
+XPL READY PX PULSE VDD VSS khuta_nor2 wp=3.36 wn=1
+XPB PULSE PULSEB VDD VSS khuta_inv wp=6 wn=3
 .ends
 
 * One bit path: detector pair on the two ground halves, then the close switch.
@@ -86,14 +85,15 @@ XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps
 XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-* NOR3 with C on top and A, B mirrored below it
+* NOR3 with C on top and A, B mirrored below it. The 1 um pull-downs start the recharge
+* pulse within a gate delay of a decision.
 .subckt khuta_clockgen_nor3 A B C Y VDD VSS
 XPC N0 C VDD VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XPA1 N1 A N0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XPB1 Y B N1 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XPB2 N2 B N0 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XPA2 Y A N2 VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNC Y C VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends

@@ -3,9 +3,9 @@
 * INPUT STAGE
 xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.44 times the old area for 2.5 mV offset sigma, same W/L so the same current
 xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches xin_p
-xtail TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 ad=0.32 as=0.32 pd=2.78 ps=2.78 $ pair in moderate inversion, 1.2 ns at ss_cold
-xpre_ap AP CKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ AP above 0.85 VDD 0.35 ns after CKC falls at ss_cold
-xpre_an AN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtail TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ pair in moderate inversion; 2.5 ns at 1 mV at ss_cold with the drawn wiring
+xpre_ap AP CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ AP above 0.85 VDD 0.5 ns after CKC falls at ss_cold, drawn
+xpre_an AN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xeq_a AP CKC AN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equalizer
 
 * FIRST-STAGE LOAD
@@ -38,14 +38,5 @@ xout_pn QP LP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xout_pp QP LP VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 40 fF in 0.14 ns (10 to 90%) at ss_cold
 xout_nn QN LN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_np QN LN VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* WIRE LOAD ESTIMATE
-cw_ap AP VSS 3f
-cw_an AN VSS 3f
-cw_bp BP VSS 1f
-cw_bn BN VSS 1f
-cw_lp LP VSS 1f
-cw_ln LN VSS 1f
-cw_ckc CKC VSS 2f
 
 .ends khuta_comparator

@@ -12,18 +12,19 @@
 XTM CLK EN CAL GPS GNS CAP9 CAP0 CLR CLRB START TRACKON TRK TRKB CALB DONE VDD VSS khuta_timing
 
 * BIT CELLS
-X9 VDD QP QN QNOR CLR CALB BP9 BN9 CAP9 NCAP9 PHI9 NLI9 NHI9 PLI9 VDD VSS khuta_bitcell wa=6.4 wb=25.6
-X8 CAP9 QP QN QNOR CLR VDD BP8 BN8 CAP8 NCAP8 PHI8 NLI8 NHI8 PLI8 VDD VSS khuta_bitcell wa=3.2 wb=12.8
-X7 CAP8 QP QN QNOR CLR VDD BP7 BN7 CAP7 NCAP7 PHI7 NLI7 NHI7 PLI7 VDD VSS khuta_bitcell wa=1.6 wb=6.4
-X6 CAP7 QP QN QNOR CLR VDD BP6 BN6 CAP6 NCAP6 PHI6 NLI6 NHI6 PLI6 VDD VSS khuta_bitcell wa=0.84 wb=3.2
-X5 CAP6 QP QN QNOR CLR VDD BP5 BN5 CAP5 NCAP5 PHI5 NLI5 NHI5 PLI5 VDD VSS khuta_bitcell wa=0.84 wb=1.6
-X4 CAP5 QP QN QNOR CLR VDD BP4 BN4 CAP4 NCAP4 PHI4 NLI4 NHI4 PLI4 VDD VSS khuta_bitcell
-X3 CAP4 QP QN QNOR CLR VDD BP3 BN3 CAP3 NCAP3 PHI3 NLI3 NHI3 PLI3 VDD VSS khuta_bitcell
-X2 CAP3 QP QN QNOR CLR VDD BP2 BN2 CAP2 NCAP2 PHI2 NLI2 NHI2 PLI2 VDD VSS khuta_bitcell
-X1 CAP2 QP QN QNOR CLR VDD BP1 BN1 CAP1 NCAP1 PHI1 NLI1 NHI1 PLI1 VDD VSS khuta_bitcell
-X0 CAP1 QP QN QNOR CLR VDD BP0 BN0 CAP0 NCAP0 PHI0 NLI0 NHI0 PLI0 VDD VSS khuta_bitcell
+X9 VDD QP QN QNOR CKCB CLR CALB BP9 BN9 CAP9 NCAP9 PHI9 NLI9 NHI9 PLI9 VDD VSS khuta_bitcell wa=6.4 wb=25.6
+X8 CAP9 QP QN QNOR CKCB CLR VDD BP8 BN8 CAP8 NCAP8 PHI8 NLI8 NHI8 PLI8 VDD VSS khuta_bitcell wa=3.2 wb=12.8
+X7 CAP8 QP QN QNOR CKCB CLR VDD BP7 BN7 CAP7 NCAP7 PHI7 NLI7 NHI7 PLI7 VDD VSS khuta_bitcell wa=1.6 wb=6.4
+X6 CAP7 QP QN QNOR CKCB CLR VDD BP6 BN6 CAP6 NCAP6 PHI6 NLI6 NHI6 PLI6 VDD VSS khuta_bitcell wa=0.84 wb=3.2
+X5 CAP6 QP QN QNOR CKCB CLR VDD BP5 BN5 CAP5 NCAP5 PHI5 NLI5 NHI5 PLI5 VDD VSS khuta_bitcell wa=0.84 wb=1.6
+X4 CAP5 QP QN QNOR CKCB CLR VDD BP4 BN4 CAP4 NCAP4 PHI4 NLI4 NHI4 PLI4 VDD VSS khuta_bitcell
+X3 CAP4 QP QN QNOR CKCB CLR VDD BP3 BN3 CAP3 NCAP3 PHI3 NLI3 NHI3 PLI3 VDD VSS khuta_bitcell
+X2 CAP3 QP QN QNOR CKCB CLR VDD BP2 BN2 CAP2 NCAP2 PHI2 NLI2 NHI2 PLI2 VDD VSS khuta_bitcell
+X1 CAP2 QP QN QNOR CKCB CLR VDD BP1 BN1 CAP1 NCAP1 PHI1 NLI1 NHI1 PLI1 VDD VSS khuta_bitcell
+X0 CAP1 QP QN QNOR CKCB CLR VDD BP0 BN0 CAP0 NCAP0 PHI0 NLI0 NHI0 PLI0 VDD VSS khuta_bitcell
 
 * CLOCK NODE
+XCB CKC CKCB VDD VSS khuta_inv wp=2.52 wn=1.26
 XCG START NCAP9 NCAP8 NCAP7 NCAP6 NCAP5 NCAP4 NCAP3 NCAP2 NCAP1 NCAP0 CAP1
 + LP8 LP7 LP6 LP5 LP4 LP3 LP2 LP1 LN8 LN7 LN6 LN5 LN4 LN3 LN2 LN1
 + QP QN AP AN CLRB QNOR CKC VDD VSS khuta_clockgen
