@@ -15,7 +15,7 @@ include mk/logic.mk
 include mk/layout.mk
 
 # MAIN JOB
-convert: rtl
+convert: rtl layout
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt
 
 # TESTS

@@ -133,10 +133,14 @@ CL0 d0 0 20f
 CLD done 0 20f
 CLC caldone 0 20f
 
+* KLU with a transient tolerance of 2 gave codes within 1 LSB of the default solver at
+* every corner. It stays in this deck because KLU breaks .noise.
+.options klu
 .tran 1n {tstop}
 
 .control
 set num_threads=1
+set xtrtol=2
 save v(clk) v(caldone) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vref) v(inp) v(inn)
 + v(xadc.gp) v(xadc.gn) v(xadc.gps) v(xadc.gns) v(xadc.topp) v(xadc.topn) i(vdd) i(vrefs)

@@ -84,7 +84,7 @@ save v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata settle.dat v(clk) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
+wrdata settle.dat v(clk) v(inp) v(inn) v(done) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 + v(vref) v(xadc.topp) v(xadc.topn) v(xadc.ckc) v(xadc.xseq.start) v(xadc.qp) v(xadc.qn)
 + v(xadc.bp8h) v(xadc.bp8t) v(xadc.bp8l) v(xadc.bp7h) v(xadc.bp7l) v(xadc.bp6h) v(xadc.bp6l) v(xadc.bp5h) v(xadc.bp5l) v(xadc.bp4h) v(xadc.bp4l) v(xadc.bp3h) v(xadc.bp3l) v(xadc.bp2h) v(xadc.bp2l) v(xadc.bp1h) v(xadc.bp1l) v(xadc.bp0) v(xadc.bn8h) v(xadc.bn8t) v(xadc.bn8l) v(xadc.bn7h) v(xadc.bn7l) v(xadc.bn6h) v(xadc.bn6l) v(xadc.bn5h) v(xadc.bn5l) v(xadc.bn4h) v(xadc.bn4l) v(xadc.bn3h) v(xadc.bn3l) v(xadc.bn2h) v(xadc.bn2l) v(xadc.bn1h) v(xadc.bn1l) v(xadc.bn0)
 .endc

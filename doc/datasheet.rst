@@ -83,9 +83,10 @@ Operation
 Performance
 -----------
 
-Figures from the sign-off run of commit f8cc294, all on the schematic with
-estimated wire loads (nothing extracted yet). Where one corner is named it is the
-worst of tt, ss_cold and ff_hot.
+Figures from the sign-off run of commit 7c0f88a (`signoff run` of the converter and
+of the drawn core). The comparator, trim bank and clock node are simulated from their
+extracted layout, with capacitance only, and every other block from its schematic.
+No figure comes from a model.
 
 .. list-table::
    :header-rows: 1
@@ -101,82 +102,118 @@ worst of tt, ss_cold and ff_hot.
      - 32
      - 32
    * - Integral code error, best fit removed (LSB)
-     - 0.47
-     - 6.68
-     - 0.71
+     - 0.60
+     - 0.58
+     - 0.73
      - 1.5 (tt), 2 (every corner)
    * - Gain error (%)
-     - -2.68
-     - -3.03
-     - -2.09
-     -
-   * - Offset (LSB)
-     - 0.00
-     - -0.25
-     - -0.03
+     - -2.19
+     - -2.77
+     - -1.46
      -
    * - Reach, input mapped to code 0 or 1023 (V)
+     - 1.021
      - 1.027
-     - 1.030
-     - 1.020
+     - 1.014
      - at least 1.01
    * - Timing margin, DONE to next track (ns)
-     - 50.8
-     - 39.2
-     - 55.8
+     - 35.9
+     - 16.0
+     - 44.5
      - at least 10
    * - Power at 10 MS/s, VDD and VREF (uW)
-     - 227
-     - 186
-     - 305
+     - 382
+     - 307
+     - 502
      - 500 (tt)
-   * - Comparator decision at 1 mV (ns)
-     - 0.87
-     - 1.20
-     - 0.73
+   * - Comparator decision at 1 mV (ns), comparator bench
+     - 1.29
+     - 1.79
+     - 1.02
+     - 3
+   * - Comparator decision at 1 mV (ns), drawn clock node
+     - within 1.12 to 1.94
+     - 1.94
+     - within 1.12 to 1.94
      - 3
    * - Residual offset after trim, 10 samples (mV)
-     - -0.53 to -0.09
-     - within +/-0.6
-     - within +/-0.6
+     - within -0.34 to 0.09
+     - within -0.16 to 0.03
+     - within -0.53 to 0.28
      - +/-1
-   * - Untrimmed offset sigma, 10 samples (mV)
-     - 2.90
-     - 2.98
-     - 2.99
-     - 3 (budget)
+   * - Offset before trim, mean and sigma of 10 samples (mV)
+     - -1.1, 2.8
+     - -1.3, 2.6
+     - -1.4, 3.1
+     - 3 sigma within +/-9 (missed)
    * - Trim half range (mV)
-     - 14.6
-     - 9.5
+     - 14.3
+     - 9.2
      - 17.3
      - at least 9
    * - Largest trim step (mV)
-     - 0.52
-     - 0.34
-     - 0.62
+     - 0.51
+     - 0.32
+     - 0.63
      - at most 0.7
    * - Cycles from reset release to CALDONE
      - 49
      - 49
      - 49
      - 80
-   * - VREF droop during conversion (mV)
-     - 26
-     - 20
-     - 30
-     -
+   * - DAC residue owed at a comparator edge (LSB)
+     - 0.12
+     - 0.11
+     - 0.15
+     - 0.25
+   * - VREF error at a comparator edge (LSB)
+     - 0.06
+     - 0.02
+     - 0.08
+     - 0.25
    * - Sampling switch gate to drain, largest (V)
-     - 1.89
+     - 1.88
      - 1.76
-     - 2.19
-     - 1.98 (plan)
+     - 2.20
+     - 1.98 (missed)
+   * - Gate-sense drain to source, largest (V)
+     - 1.90
+     - 2.07
+     - 1.75
+     - 1.98 (missed)
 
-At 20 MS/s (12.5 ns track) all 32 levels convert at tt.
+The power rose from 227 uW on the schematic to 382 uW at tt with the drawn core and
+the larger clock buffer, comparator tail and trim units, and it is still inside the
+500 uW row. At 20 MS/s the converter no longer completes its conversions at tt (0 of
+32 levels), since the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt.
+That stretch row was met on the schematic of the first cut.
+
+Area
+----
+
+The drawn core from the core sign-off (`CELL.area_um2`):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um2)
+   * - khuta_comparator
+     - 762
+   * - khuta_trim
+     - 1628
+   * - khuta_clockgen
+     - 1379
+
+The DAC arrays, drivers, bootstrap switches, bit cells and the VREF decoupling are not
+drawn, and the whole macro's area has not been estimated yet.
+
+.. image:: core_layout.png
 
 Not characterised yet
 ---------------------
 
-- Area: the core is not drawn yet.
 - SNDR: the real-number model is not built yet.
-- Trim drift with temperature: the trim is set at one temperature and its
-  strength scales with the input pair's overdrive; the drift has not been run.
+- Trim drift with temperature: the trim is set at one temperature and its strength
+  scales with the input pair's overdrive; the drift has not been run.
+- The whole macro's area.

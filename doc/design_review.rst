@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and who worked concrete cases through it by hand. A second
-review of the plan added three cases (S1 to S3). Each row below gives the failing
+review of the plan added three cases (S1 to S3). A review of the first cut (its
+netlists, its sign-off run and convert runs at tt and ss_cold) added V1 to V6, and a
+review of the plan for the drawn core added P1 to P4 and P8. Each row below gives the failing
 case, its severity, what the design does about it and the figure or run that shows
 it. A figure named here is printed by the bench before the dot.
 
@@ -122,3 +124,97 @@ it. A figure named here is printed by the bench before the dot.
      - Project rows hold the trim span at every corner and the untrimmed offset
        as 3 sigma over ten samples.
      - ``trim.trim_span_mv`` row; ``calibrate.untrimmed_mv`` 3 sigma row
+   * - V1
+     - The bit paths open near the NMOS threshold of the rising ground half, about
+       0.6 of the step, and the falling half is never sensed, so C8 and C7 look
+       9 LSB short at ss_cold and the codes jump by 27 to 40.
+     - serious
+     - A settle bench measured the residue that the bottom plates still owe their
+       rails at every comparator edge. It was within 0.24 LSB at every corner with
+       the first detector, so the detector was kept. The code jumps came from the
+       input-tracking switch, a regular-threshold transmission gate that is nearly
+       off at mid-rail at ss_cold. It is now a low-threshold pair.
+     - ``settle.dac_residue_lsb`` (row dac_residue, 0.25 LSB) and
+       ``settle.msb_excess_lsb`` (row msb_track_error) at every corner;
+       ``convert.inl_max_lsb`` at ss_cold; planted fault track_switch_regular_vt
+   * - V2
+     - VREF droops 26 mV at tt against the 1.1 mV planned, and nothing shows where.
+     - serious
+     - The droop is two short dips, one at the C8 step and one at the reset at the
+       start of track, through the channel resistance of the MOS decoupling. Both
+       have recovered by the next comparator edge, so the decoupling was kept.
+     - ``settle.vref_error_lsb`` (row vref_error, 0.25 LSB) at every corner, with
+       ``settle.vref_dip_conversion_mv`` and ``settle.vref_dip_track_mv`` beside it
+   * - V3
+     - The gate-sense NMOS sees 2.07 V drain to source at ss_cold and the sampling
+       switch 2.19 V gate to drain at ff_hot, at track start after a full-scale step.
+     - moderate
+     - Not mended yet. A staged boost fixed the two figures on a one-switch bench
+       but left 2.05 V on another device at ff_hot and was not run in the converter
+       (see the design failures). The rows hold the figures and the misses are
+       listed in the pending list.
+     - rows switch_gate_source, switch_gate_drain and sense_drain_source on
+       ``convert.switch_vgs_max_v``, ``convert.switch_vgd_max_v`` and
+       ``convert.sense_vds_max_v``
+   * - V4
+     - One START and ten comparator clocks a conversion were counted outside the
+       repository.
+     - moderate
+     - The convert and settle benches count START and CKC edges in every conversion
+       window and print the worst deviation.
+     - rows convert_clock_counts and settle_clock_counts, and
+       ``calibrate.done_count`` for the trim
+   * - V5
+     - The offset before trim reaches the trim half range at three sigma with no
+       margin.
+     - moderate
+     - The input pair went from 15/0.4 to 18/0.48 um (1.44 times the area). On the
+       drawn core the trim unit went from 0.42 to 0.6 um to keep the half range.
+       The sigma did not fall, since the pair is not the largest contributor, and
+       the row stays pending after its second attempt.
+     - rows untrimmed_3sigma, comparator_offset_sigma, trim_span, trim_step and
+       decision_time
+   * - V6
+     - A convert run costs 27 s of one thread a period, and CI already takes 70 of
+       its 120 minutes.
+     - moderate
+     - KLU with ``xtrtol=2`` was compared with the default solver on the whole
+       converter at every corner before any change to the convert deck. Solver
+       settings stay out of [spice].
+     - the comparison and the thread-minutes in the README
+   * - P1
+     - Once the comparator is simulated from its layout, a fault patched into its
+       schematic changes nothing.
+     - serious
+     - The swapped latch inputs moved into the layout script as the layout fault,
+       caught by LVS. The circuit fault is now the regular-threshold tracking switch
+       in the gate library, which stays schematic.
+     - faults layout_latch_swapped (core sign-off) and track_switch_regular_vt
+   * - P2
+     - Drawing before the circuits are repaired means drawing twice.
+     - serious
+     - The comparator and trim were resized before drawing. The drawn wiring then
+       forced a second round of sizing in all three cells, which the table-driven
+       layout script took without a redraw by hand.
+     - DRC and LVS of the core sign-off
+   * - P3
+     - The locked core row names the trim bank and the clock node, but the
+       comparator bench clocks CKC from a bench inverter.
+     - moderate
+     - The core sign-off's comparator bench starts the drawn clock node from the
+       timing block's START, with the drawn comparator and trim and two bit cells as
+       load. The gate library is listed with the clock node's schematics.
+     - ``comparator.decision_ns`` in the core sign-off
+   * - P4
+     - The README's table must come from a named run.
+     - moderate
+     - The README names the commit and run of its table.
+     - README
+   * - P8
+     - Cutting the offset sigma by area must stay within the 1.5 ns decision budget.
+     - moderate
+     - The wider pair alone cost 50 ps at ss_cold on the schematic. The drawn
+       wiring cost far more, and the decision at 1 mV on the drawn core is over the
+       1.5 ns budget at ss_cold, inside the 3 ns row.
+     - ``comparator.decision_ns`` at ss_cold
+

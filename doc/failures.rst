@@ -133,8 +133,14 @@ integral code error reached 6.7 LSB against the 2 LSB row (0.47 LSB at tt and
 C7 transitions, so the large capacitors have not settled when the next decision is
 clocked. The bit path opens once the rising ground half turns on its NMOS detector,
 near 0.6 V of the 1.0 V step, and the LVT pull-ups are slowest at ss_cold. The row
-stays pending. The next attempts are a detector that trips nearer 0.9 VREF and wider
-C8 and C7 pull-ups.
+stayed pending after this first attempt.
+
+The second attempt started from a short settle bench, which showed the DAC residue
+at every comparator edge after a step within 0.24 LSB at all three corners with the
+first detector, so the large capacitors were not the cause. The tracking units were
+(see the next entry). With their switch mended, the convert bench at ss_cold on the
+schematic of commit 09c9ef0 gave 0.56 LSB, 32 levels and a timing margin of 40.6 ns,
+and the row was met there.
 
 Tracking units left behind at ss_cold
 -------------------------------------
@@ -162,3 +168,91 @@ tail conducts and the input pair's kickback has moved the top plates, and the he
 bottom plates follow them, so the figure read 0.6 LSB at every corner while the
 plates had settled. The residue is now read where CKC passes 10% of VDD, before the
 tail turns on.
+
+Drawn core twice as slow as its schematic
+-----------------------------------------
+
+With the first drawn comparator, trim bank and clock node in the converter, the bit
+period at ss_cold grew from about 3.5 ns to 7.5 to 8.5 ns and the last conversions no
+longer finished before the next track phase. The drawn wiring adds 18 fF on AP and
+AN, 17 fF on the latch nodes, 34 fF on CKC and 22 fF on CKN, against estimates of 1 to
+5 fF. The decision at 1 mV took 2.4 ns at ss_cold against 1.2 ns on the schematic,
+and each of the eight gate stages of the clock node and recharge pulse took about
+twice as long. The clock buffer's first two stages went from 0.84/0.42 and 2.52/1.26
+um to 2/1 and 5.04/2.52 um, the recharge pulse latch and its NOR3 pull-downs were
+widened, the comparator tail went from 1.1 to 2.2 um and its first-stage precharge
+from 3 to 4 um. The bit period at ss_cold is now 5.5 to 6.5 ns and the timing margin
+in the settle bench 13.5 to 14.6 ns. The wiring itself was not reduced, since the
+layout routes every net on metal2 tracks over device rows.
+
+Trim range lost to the drawn wiring
+-----------------------------------
+
+The extra AP and AN capacitance, with the faster tail, cut the trim half range at
+ss_cold to 6.5 mV against the 9 mV row. The trim unit went from 0.42 to 0.6 um, with
+each bit's gate scaled alike, which gives 9.19 mV at ss_cold and a largest step of
+0.63 mV at ff_hot against the 0.7 mV row. Both rows now hold with little margin,
+because the ratio of trim strength between ff_hot and ss_cold is about 1.9.
+
+Bit cells armed by a slow decision
+----------------------------------
+
+On the drawn core a 1 mV residue at ss_cold took 4 ns to resolve, with QP and QN both
+near mid-rail for nanoseconds, and two bit cells captured the same decision. Each bit
+armed on the previous capture and QNOR high, and QNOR, the NOR of QP and QN, still
+read high while the previous bit was already capturing. An intermediate scheme that
+first waited for QNOR to fall failed the same way, because a slow QNOR reads as both
+levels at once. A bit now arms only with CKC low and QNOR high after the previous
+capture. CKC is a buffered clock with sharp edges, and it stays high until the
+recharge pulse that the decision itself starts, so the decision that set the previous
+bit can no longer reach the next one.
+
+Comparator benches too short for the drawn comparator
+-----------------------------------------------------
+
+The comparator and trim benches held CKC high for 2.4 ns, which cannot show a
+decision near the 3 ns limit, and the drawn comparator at ss_cold ran out of that
+window, so the offset bisections read unfinished decisions. Both benches now hold
+CKC high for 3.4 ns and drive it like the clock node's own buffer. The memory case
+had 0.6 ns of reset between its two decisions, less than the shortest reset that the
+loop itself gives (1.4 ns at ff_hot on the drawn core, because the recharge pulse
+waits for both first-stage outputs), and it now has 0.9 ns.
+
+Comparator clocked at the start of track
+----------------------------------------
+
+At the start of track the bit cells clear while their capacitors' ground halves are
+still high, so for a moment a bit path and the clear pull-up act on CKN together and
+CKC shows a runt pulse of 30 to 170 ps. The bit cells are held in clear and take no
+decision from it, so it costs only a little charge. It was seen in the settle bench
+and is not mended.
+
+Offset sigma of the drawn comparator
+------------------------------------
+
+The comparator bench gives an offset sigma of 3.23 mV at tt over ten samples on the
+drawn core, against 1.86 mV on the schematic and the 3 mV budget, and the calibrate
+bench gives 2.6 to 3.1 mV before the trim with a mean of -1.1 to -1.4 mV. The input
+pair had been made 1.44 times larger to cut the sigma (the second attempt at the
+offset-before-trim row, after the sizing of the first cut), but the pair is not the
+largest contributor. The tail was doubled afterwards for speed against the drawn
+wiring, which raises the pair's overdrive and lowers the first stage's gain, so the
+inverters and the latch count for more. The mean comes from the drawn wiring, which is
+matched to 0.14 fF between the mirror nets of the comparator but not in the trim
+bank. Both rows stay pending. The next step is larger inverter and latch devices,
+sized together with the trim range.
+
+Sampling switch stress, first attempt
+-------------------------------------
+
+A short bench of one bootstrapped switch, with a full-scale step between samples and
+the top plate pushed 0.5 V at the start of track as the DAC reset does, reproduced
+the converter's 2.18 V gate to drain at ff_hot and 2.05 V on the gate-sense NMOS at
+ss_cold. A staged boost was tried on that bench: the gate first rises to about
+0.89 VDD with the boost capacitor's bottom plate held at VSS, a slow device then lifts
+the bottom plate to the input, and at the end of track the bottom plate drops first,
+the boost device turns off next and the gate pull-down starts last. It brought the
+switch to 1.70 V and the sense device to 1.84 V, but the largest difference over every
+device of the block stayed at 2.05 V at ff_hot, GS fell 0.2 to 0.6 ns later, and the
+staging depends on an RC delay. It was not taken into the converter, because the whole
+converter had not been run with it at every corner. Both rows stay pending.

@@ -23,6 +23,9 @@ START = "v(xadc.xseq.start)"
 VREF = "v(vref)"
 TOPP = "v(xadc.topp)"
 TOPN = "v(xadc.topn)"
+INP = "v(inp)"
+INN = "v(inn)"
+TRACKING_UNITS = 26
 
 # Bottom-plate groups: name suffix, units, the state it holds after the sampling
 # instant (True is VREF), and the capacitor index it belongs to.
@@ -96,6 +99,17 @@ def measure(waveform, vdd, vref_nominal):
     if not clock_falls.size:
         raise MeasureError("CLK never falls, so no conversion was run")
 
+    # TRACKING AT THE SAMPLING INSTANT
+    # The tracking units hold no input charge only if their plates sit on their own
+    # input when CLK falls, so their difference from it is charge the residue keeps.
+    tracking = []
+    for fall in clock_falls:
+        owed = {}
+        for side, source in (("p", INP), ("n", INN)):
+            plate_v = float(numpy.interp(fall, time, waveform.column(plate(side, "8t"))))
+            owed[side] = plate_v - float(numpy.interp(fall, time, waveform.column(source)))
+        tracking.append(abs(owed["p"] - owed["n"]) * TRACKING_UNITS / UNITS / LSB_V)
+
     edges, clock_counts, start_counts, dips, track_dips = [], [], [], [], []
     for number, fall in enumerate(clock_falls):
         later = clock_rises[clock_rises > fall]
@@ -112,7 +126,8 @@ def measure(waveform, vdd, vref_nominal):
         vref = waveform.column(VREF)
         inside = (time > fall) & (time < rise)
         dips.append(vref_settled - float(numpy.min(vref[inside])) if inside.any() else 0.0)
-        track = (time > rise) & (time < rise + (fall - clock_falls[number - 1] if number else 0.0) / 4)
+        following = clock_falls[clock_falls > rise]
+        track = (time > rise) & (time < (following[0] if following.size else time[-1]))
         if track.any():
             track_dips.append(vref_settled - float(numpy.min(vref[track])))
         final_high = {}
@@ -120,7 +135,13 @@ def measure(waveform, vdd, vref_nominal):
             for suffix, _, _, _ in GROUPS:
                 value = float(numpy.interp(end, time, waveform.column(plate(side, suffix))))
                 final_high[(side, suffix)] = value > vref_nominal / 2
-        instants = [ckc_starts[ckc_starts <= clock][-1] for clock in clocks[:BITS]]
+        instants = []
+        for clock in clocks[:BITS]:
+            started = ckc_starts[ckc_starts <= clock]
+            if not started.size:
+                raise MeasureError(f"CKC never falls below {EDGE_FRACTION:g} of VDD before its edge "
+                                   f"at {clock * 1e9:.3f} ns")
+            instants.append(started[-1])
         for index, instant in enumerate(instants):
             residue, vref_error = edge_errors(waveform, instant, targets_at(index, final_high), vref_settled)
             edges.append(Edge(number, index, float(instant), residue, vref_error))
@@ -152,6 +173,7 @@ def measure(waveform, vdd, vref_nominal):
         "vref_error_lsb": worst_vref.vref_lsb,
         "vref_error_edge": worst_vref.index,
         "msb_excess_lsb": max(0.0, max(msb_excess)),
+        "tracking_error_lsb": max(tracking),
         "vref_dip_conversion_mv": max(dips) * 1e3,
         "vref_dip_track_mv": max(track_dips) * 1e3 if track_dips else 0.0,
         "conversions": len(clock_counts),

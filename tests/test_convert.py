@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -8,8 +9,10 @@ import numpy
 import pytest
 
 import make_cases
-from khuta.convert import (Conversion, count_levels_ok, decode_conversions, level_inputs, linearity,
-                           measure, timing_margin_ns)
+import settle_cases
+from khuta import convert
+from khuta.convert import (CKC, CLOCK, START, Conversion, count_clocks, count_levels_ok, decode_conversions,
+                           level_inputs, linearity, measure, timing_margin_ns)
 from khuta.wrdata import read_wrdata
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -271,6 +274,92 @@ def test_unreadable_supply():
     result = run("--dir", str(CASES), "--file", "ideal_20mhz.dat", environment={"SIGNOFF_VDD": "high"})
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# CLOCK COUNTS
+# The clock file starts with three conversions ahead of the start cycle and ends with
+# one after the last level. Their counts are wrong on purpose and must not be seen.
+
+CLOCK_NAMES = ["time", CLOCK, START, CKC]
+COUNT_NAMES = ["count_errors", "starts_min", "starts_max", "clocks_min", "clocks_max"]
+
+
+def clock_table(changes=None, levels=32):
+    counts = [(10, 1)] * levels
+    for index, count in (changes or {}).items():
+        counts[index] = count
+    outside = [settle_cases.Conversion(clocks=0, starts=0)] * (make_cases.START_CYCLE - 1)
+    inside = [settle_cases.Conversion(clocks=clocks, starts=starts) for clocks, starts in counts]
+    return settle_cases.columns(outside + inside + [settle_cases.Conversion(clocks=12, starts=3)])
+
+
+def write_clocks(folder, table, names=CLOCK_NAMES):
+    (folder / "clocks.dat").write_text(settle_cases.wrdata_text(table, names))
+    return folder / "clocks.dat"
+
+
+def counts_of(folder, changes):
+    figures = count_clocks(read_wrdata(write_clocks(folder, clock_table(changes))), make_cases.START_CYCLE, 1.8)
+    return [figures[name] for name in COUNT_NAMES]
+
+
+def test_clock_counts_of_ideal_conversions(tmp_path):
+    assert counts_of(tmp_path, {}) == [0, 1, 1, 10, 10]
+
+
+@pytest.mark.parametrize("clocks, starts, errors", [(9, 1, 1), (11, 1, 1), (10, 2, 1), (10, 0, 1), (11, 0, 2)])
+def test_clock_count_errors(tmp_path, clocks, starts, errors):
+    expected = [errors, min(starts, 1), max(starts, 1), min(clocks, 10), max(clocks, 10)]
+    assert counts_of(tmp_path, {5: (clocks, starts)}) == expected
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_clock_count_in_either_order(tmp_path, order):
+    first, last = [(11, 2), (9, 1)][::order]
+    assert counts_of(tmp_path, {0: first, 31: last}) == [2, 1, 2, 9, 11]
+
+
+def test_clocks_option(tmp_path):
+    shutil.copy(CASES / "ideal_20mhz.dat", tmp_path / "convert.dat")
+    write_clocks(tmp_path, clock_table({7: (9, 1)}))
+    result = run("--dir", str(tmp_path), "--start-cycle", "4", "--clocks", "clocks.dat")
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert [line.split(" = ")[0] for line in lines[:len(NAMES)]] == NAMES
+    assert lines[len(NAMES):] == ["count_errors = 1", "starts_min = 1", "starts_max = 1", "clocks_min = 9",
+                                  "clocks_max = 10"]
+
+
+def cut_clocks(folder):
+    lines = settle_cases.wrdata_text(clock_table(), CLOCK_NAMES).splitlines()
+    kept = lines[:len(lines) // 2] + ["  ".join(lines[len(lines) // 2].split()[:2])]
+    (folder / "clocks.dat").write_text("\n".join(kept) + "\n")
+
+
+def flat_clock(folder):
+    table = clock_table()
+    table[CLOCK] = numpy.zeros_like(table["time"])
+    write_clocks(folder, table)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: None, "no such file"),
+    (lambda folder: write_clocks(folder, clock_table(), CLOCK_NAMES[:-1]), "column 'v(xadc.ckc)' is missing"),
+    (lambda folder: write_clocks(folder, clock_table(), CLOCK_NAMES[:2] + CLOCK_NAMES[3:]),
+     "column 'v(xadc.xseq.start)' is missing"),
+    (cut_clocks, "the last line has 2 fields against 4 in the header"),
+    (lambda folder: write_clocks(folder, clock_table(levels=20)), "holds 21 conversion windows"),
+    (flat_clock, "holds 0 conversion windows"),
+])
+def test_clocks_option_refuses(tmp_path, capsys, damage, message):
+    shutil.copy(CASES / "ideal_20mhz.dat", tmp_path / "convert.dat")
+    damage(tmp_path)
+    arguments = ["--dir", str(tmp_path), "--start-cycle", "4", "--clocks", "clocks.dat", "--vdd", "1.8"]
+    assert convert.main(arguments) == 1
+    output = capsys.readouterr()
+    assert output.out == ""
+    assert output.err.startswith(f"convert: error: {tmp_path / 'clocks.dat'}: ")
+    assert message in output.err
 
 
 # GENERATED CASES

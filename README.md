@@ -23,49 +23,73 @@ comparator offset at every reset release.
 
 ## Results
 
-The table below is the sign-off's own table (spec/table.md) from `signoff run
-signoff/khuta.toml` on commit f8cc294, which ended in
-71 minutes of simulation on 8 cores. "On the schematic" means hand-written netlists
-with estimated wire loads; nothing is extracted yet and no figure comes from the
-model. That run also listed `timing` and `decision_time` in the pending file, which
-the sign-off refused because both pass on the schematic; they are now kept open
-under keys of the project's own (see `signoff/pending`). The comparator offset
-sigma row was added after that run; the CI run of commit 1bddbe1 measured it at
-1.86 mV over ten samples at tt (at most 3 mV, met) and repeated every other figure of
-this table.
+The tables below are the sign-off's own tables (spec/table.md) from `signoff run
+signoff/khuta.toml` and `signoff run signoff/core.toml` on commit 7c0f88a, a clean
+clone beside the shared lock. The first ended in `SIGNOFF FAIL` only because its
+pending list was still the one of the first cut (inl_corners was met and had to leave
+the list, and the new misses below were not listed yet), and the planted tracking
+fault was not caught by the row it then named. Both are mended in the commit after
+it. The core ended in `SIGNOFF PASS`.
+
+The comparator, trim bank and clock node are simulated from their extracted layout in
+every bench that uses them. The sign-off still writes "on the schematic" for a bench
+whose deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and
+timing block are not drawn). No figure comes from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
-| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 39.181 | ns | ss_cold | 39.181 | 55.777 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.4738 | LSB | tt | 0.4738 | 0.4738 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 6.676 | LSB | ss_cold | 0.4738 | 6.676 | missed on the schematic |
-| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.59375 | mV | ff_hot sample 8 | -0.59375 | -0.03125 | met on the schematic |
+| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 15.964 | ns | ss_cold | 15.964 | 44.488 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.6023 | LSB | tt | 0.6023 | 0.6023 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.7273 | LSB | ff_hot | 0.5814 | 0.7273 | met on the schematic |
+| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.53125 | mV | ff_hot sample 7 | -0.53125 | 0.28125 | met on the schematic |
 | power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 49 | cycles | tt | 49 | 49 | met on the schematic |
-| comparator decision at 1 mV input (extracted) | at most 3 | 1.1972 | ns | ss_cold | 0.73007 | 1.1972 | met on the schematic |
-| power at 10 MS/s from supply and reference (transistors) | at most 500 | 227.48 | uW | tt | 227.48 | 227.48 | met on the schematic |
+| comparator decision at 1 mV input (extracted) | at most 3 | 1.7913 | ns | ss_cold | 1.022 | 1.7913 | met |
+| power at 10 MS/s from supply and reference (transistors) | at most 500 | 381.91 | uW | tt | 381.91 | 381.91 | met on the schematic |
 | SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 |  | dB |  |  |  | not measured |
 | model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
-| 20 MS/s, every conversion complete (transistors) | at least 32 | 32 | levels | tt fs=20000000.0 | 32 | 32 | met on the schematic (stretch) |
+| 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
 | SNDR for a near-Nyquist full-scale sine (model) | at least 57 |  | dB |  |  |  | not measured (stretch) |
 | self-checking bench of the start-up search around the model | at most 0 |  | checks |  |  |  | not measured |
 | reset test in Icarus: no unknown output after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
 | routed with no violation in the stock OpenROAD flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
-| a large residue of one sign, then 1 mV of the other sign one bit cycle later, decides correctly | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| trim half range, the smaller of the two sides | at least 9 | 9.5186 | mV | ss_cold | 9.5186 | 17.333 | met on the schematic |
-| largest offset step between adjacent trim codes | at most 0.7 | 0.61621 | mV | ff_hot | 0.33691 | 0.61621 | met on the schematic |
-| offset threshold rises with the trim code over all 64 codes | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | 9.5225 | mV | ff_hot, 3sigma of 10 samples | -9.2609 | 9.5225 | missed on the schematic |
+| a large residue of one sign, then 1 mV of the other sign one bit cycle later, decides correctly | at least 1 | 1 | flag | tt | 1 | 1 | met |
+| comparator offset sigma before the trim, fixed-seed mismatch | at most 3 | 3.2269 | mV | tt, sigma of 10 samples | 3.2269 | 3.2269 | missed |
+| trim half range, the smaller of the two sides | at least 9 | 9.1924 | mV | ss_cold | 9.1924 | 17.278 | met |
+| largest offset step between adjacent trim codes | at most 0.7 | 0.62598 | mV | ff_hot | 0.32422 | 0.62598 | met |
+| offset threshold rises with the trim code over all 64 codes | at least 1 | 1 | flag | tt | 1 | 1 | met |
+| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -10.838 | mV | ff_hot, 3sigma of 10 samples | -10.838 | 7.9878 | missed on the schematic |
 | every run of the offset bisection got a comparator decision | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | one decision for each of the 42 votes of the search, no period lost or doubled | at least 42, at most 42 | 42 | decisions | tt | 42 | 42 | met on the schematic |
+| DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1539 | LSB | ff_hot | 0.1135 | 0.1539 | met on the schematic |
+| residue still owed at the MSB edge beyond a tenth of the residue, which the returning tracking units may take | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0832 | LSB | ff_hot | 0.0219 | 0.0832 | met on the schematic |
+| one START and ten comparator clocks in every conversion of the settle bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
+| one START and ten comparator clocks in every conversion of the convert bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
+| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.7597 | V | ff_hot | 1.4875 | 1.7597 | met on the schematic |
+| largest gate-to-drain difference of the sampling switches | at most 1.98 | 2.1969 | V | ff_hot | 1.7555 | 2.1969 | missed on the schematic |
+| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 2.0706 | V | ss_cold | 1.7475 | 2.0706 | missed on the schematic |
 
-The convert runs of that sign-off run also show, at every corner, one START and ten
-comparator clocks in each of the 32 conversions, DONE 49 ns (tt), 61 ns (ss_cold)
-and 44 ns (ff_hot) after the start of the period, and exactly one decision in each
-of the 42 calibration periods. These counts were read off the saved clock waveforms
-(clocks.dat) with a script kept outside the repository; no bench prints them yet.
+Drawn core (`signoff/core.toml`, kind analog):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| comparator decision at 1 mV input, with its trim bank at mid code and the clock node loading it (extracted core) | at most 3 | 1.9393 | ns | ss_cold | 1.1187 | 1.9393 | met |
+
+The misses and the parts not built yet are listed in `signoff/pending`: the offset
+before trim (3 sigma beyond the trim half range, and the comparator's offset sigma
+over its budget), the device stress of the bootstrapped switch, and the model with
+everything that depends on it. The 20 MS/s stretch row, met on the schematic of the
+first cut, is missed on the drawn core, whose bit period at tt is 3.6 to 4.4 ns.
+
+The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
+one KLayout script, `layout/khuta_core.py`, and passes DRC (KLayout and Magic) and
+LVS in `signoff run signoff/core.toml`. Its extracted netlists, with capacitance
+only, are what the convert, settle, comparator, trim and calibrate benches simulate.
+
+![Drawn core: trim bank, comparator and clock node](doc/core_layout.png)
 
 ## Use
 
@@ -73,15 +97,28 @@ Two commands do everything on a machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make convert` | Builds the start-up search for ngspice and runs the whole converter at the typical corner: the power-up trim, then 32 DC levels, printing the codes and the integral code error |
-| `make check` | The project's tests (code-error measurement, the search's own bench and reset test), then `signoff run signoff/khuta.toml`, whole |
+| `make convert` | Builds the start-up search for ngspice and the core layout, and runs the whole converter at the typical corner: the power-up trim, then 32 DC levels, printing the codes and the integral code error |
+| `make check` | The project's tests, the search's own bench and reset test, then `signoff run signoff/khuta.toml` with `signoff run signoff/core.toml` beside it |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make check`. The
-whole of `.ci/run` on a clean clone of commit 1bddbe1 took 70 minutes on 8 cores and
-ended in `SIGNOFF OPEN` with 18 of 23 rows met, every miss listed in
-`signoff/pending` and both planted faults caught. Most of the time goes to the four convert runs (50, 53 and 55
-minutes at ff_hot, tt and ss_cold side by side with other simulations, 33 minutes
-for the 20 MS/s run) and the 33 calibrate runs (about 6 minutes each).
+Other targets, outside CI:
+
+| Command | What it does |
+|---|---|
+| `make layout` | Draws the core cells into `build/layout/` |
+| `make layout-png` | Redraws `doc/core_layout.png` from the GDS |
+| `make crossings` | Each block's shortest bench at the supply, temperature and passive crossings of `crossings/corners.toml` |
+| `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
+
+CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
+`make check`. The sign-off run of commit 7c0f88a above took 73 minutes of wall time
+and 309 CPU minutes for the converter (with other simulations beside it on the same
+8 cores) and 8 minutes and 12 CPU minutes for the core, which runs beside it. The
+thread-minutes of the converter's benches, from the times of each run's deck and log
+and so inflated by that load, were: calibrate 205 (33 runs, the longest 13 minutes),
+convert 183 (4 runs, the longest 54 minutes), comparator 10 (13 runs), settle 8,
+trim 8, and the logic bench and flow under 3 each. The convert runs bound the wall
+time. Since that run the convert deck uses KLU with `xtrtol=2`, compared with the
+default solver as recorded in Verification outside CI (Solver settings of the convert bench).
 
 ## Sign-off
 
@@ -94,8 +131,9 @@ verdict is then `SIGNOFF OPEN`.
 ## Tools
 
 ngspice 45 (with d_cosim and `vlnggen`), Verilator, Icarus Verilog, Yosys,
-OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, Python 3 with
-numpy and pytest, and `signoff`.
+OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module in
+`$PYTHON_EXE`, Magic and Netgen (used by the sign-off for DRC and LVS), the sky130A
+kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
 
 ## Layout of the repository
 
@@ -107,5 +145,7 @@ numpy and pytest, and `signoff`.
 | `khuta/` | Measurement scripts run after the benches |
 | `tests/` | pytest tests, the search's own benches, planted faults |
 | `flow/` | OpenROAD flow set-up for the search |
-| `signoff/` | Sign-off configuration, locked limits and the pending list |
-| `doc/` | Datasheet, design review and design failures |
+| `layout/` | The core layout script |
+| `crossings/` | Crossing corners for `make crossings`, kept out of `signoff/` so CI does not run them |
+| `signoff/` | Sign-off configurations (converter and drawn core), locked limits and the pending list |
+| `doc/` | Datasheet, design review, design failures, verification records, the layout picture and its generator |
