@@ -118,6 +118,8 @@ let offset_mv=offset*1000
 print offset_mv
 
 * DECISION AT 1 MV ABOUT THE OFFSET
+* Only the second period counts, since the first starts from the operating point and
+* may decide either way.
 let sign=1
 let run=0
 while run < 2
@@ -130,8 +132,8 @@ while run < 2
   let tqp=-1
   let tqn=-1
   meas tran tck when v(ckc)=$&half rise=2
-  meas tran tqp when v(qp)=$&half rise=2
-  meas tran tqn when v(qn)=$&half rise=2
+  meas tran tqp when v(qp)=$&half rise=1 td=$&tck
+  meas tran tqn when v(qn)=$&half rise=1 td=$&tck
   if sign > 0
     let good=(tqp gt tck) and ((tqn lt 0) or (tqn gt tqp))
     let late=tqp-tck

@@ -83,8 +83,8 @@ Operation
 Performance
 -----------
 
-Figures from the sign-off run of commit 7c0f88a (`signoff run` of the converter and
-of the drawn core). The comparator, trim bank and clock node are simulated from their
+Figures from the CI run of commit 8c4e708 (`signoff run` of the converter and of the
+drawn core). The comparator, trim bank and clock node are simulated from their
 extracted layout, with capacitance only, and every other block from its schematic.
 No figure comes from a model.
 
@@ -102,12 +102,12 @@ No figure comes from a model.
      - 32
      - 32
    * - Integral code error, best fit removed (LSB)
-     - 0.60
+     - 0.61
      - 0.58
      - 0.73
      - 1.5 (tt), 2 (every corner)
    * - Gain error (%)
-     - -2.19
+     - -2.18
      - -2.77
      - -1.46
      -
@@ -118,13 +118,13 @@ No figure comes from a model.
      - at least 1.01
    * - Timing margin, DONE to next track (ns)
      - 35.9
-     - 16.0
-     - 44.5
+     - 16.1
+     - 44.4
      - at least 10
    * - Power at 10 MS/s, VDD and VREF (uW)
      - 382
      - 307
-     - 502
+     - 504
      - 500 (tt)
    * - Comparator decision at 1 mV (ns), comparator bench
      - 1.29

@@ -23,30 +23,28 @@ comparator offset at every reset release.
 
 ## Results
 
-The tables below are the sign-off's own tables (spec/table.md) from `signoff run
-signoff/khuta.toml` and `signoff run signoff/core.toml` on commit 7c0f88a, a clean
-clone beside the shared lock. The first ended in `SIGNOFF FAIL` only because its
-pending list was still the one of the first cut (inl_corners was met and had to leave
-the list, and the new misses below were not listed yet), and the planted tracking
-fault was not caught by the row it then named. Both are mended in the commit after
-it. The core ended in `SIGNOFF PASS`.
+The tables below are the sign-off's own tables (spec/table.md) from the CI run of
+commit 8c4e708: `.ci/run` on a clean clone beside the shared lock, with an empty
+HOME. It ended in `SIGNOFF OPEN` for the converter, with every failing row listed in
+`signoff/pending` and both of its planted faults caught, and in `SIGNOFF PASS` for
+the drawn core, with its layout fault caught by LVS.
 
 The comparator, trim bank and clock node are simulated from their extracted layout in
-every bench that uses them. The sign-off still writes "on the schematic" for a bench
-whose deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and
-timing block are not drawn). No figure comes from a model.
+every bench that uses them. The sign-off writes "on the schematic" for a bench whose
+deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and timing
+block are not drawn). No figure comes from a model.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
-| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 15.964 | ns | ss_cold | 15.964 | 44.488 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.6023 | LSB | tt | 0.6023 | 0.6023 | met on the schematic |
+| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 16.055 | ns | ss_cold | 16.055 | 44.356 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.6113 | LSB | tt | 0.6113 | 0.6113 | met on the schematic |
 | integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.7273 | LSB | ff_hot | 0.5814 | 0.7273 | met on the schematic |
 | comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.53125 | mV | ff_hot sample 7 | -0.53125 | 0.28125 | met on the schematic |
 | power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 49 | cycles | tt | 49 | 49 | met on the schematic |
 | comparator decision at 1 mV input (extracted) | at most 3 | 1.7913 | ns | ss_cold | 1.022 | 1.7913 | met |
-| power at 10 MS/s from supply and reference (transistors) | at most 500 | 381.91 | uW | tt | 381.91 | 381.91 | met on the schematic |
+| power at 10 MS/s from supply and reference (transistors) | at most 500 | 382.32 | uW | tt | 382.32 | 382.32 | met on the schematic |
 | SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 |  | dB |  |  |  | not measured |
 | model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
 | 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
@@ -65,12 +63,13 @@ timing block are not drawn). No figure comes from a model.
 | one decision for each of the 42 votes of the search, no period lost or doubled | at least 42, at most 42 | 42 | decisions | tt | 42 | 42 | met on the schematic |
 | DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1539 | LSB | ff_hot | 0.1135 | 0.1539 | met on the schematic |
 | residue still owed at the MSB edge beyond a tenth of the residue, which the returning tracking units may take | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| charge left by the input-tracking units off their own input at the sampling instant | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0832 | LSB | ff_hot | 0.0219 | 0.0832 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the settle bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the convert bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
-| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.7597 | V | ff_hot | 1.4875 | 1.7597 | met on the schematic |
-| largest gate-to-drain difference of the sampling switches | at most 1.98 | 2.1969 | V | ff_hot | 1.7555 | 2.1969 | missed on the schematic |
-| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 2.0706 | V | ss_cold | 1.7475 | 2.0706 | missed on the schematic |
+| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.7575 | V | ff_hot | 1.485 | 1.7575 | met on the schematic |
+| largest gate-to-drain difference of the sampling switches | at most 1.98 | 2.1978 | V | ff_hot | 1.7582 | 2.1978 | missed on the schematic |
+| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 2.0704 | V | ss_cold | 1.7466 | 2.0704 | missed on the schematic |
 
 Drawn core (`signoff/core.toml`, kind analog):
 
@@ -110,15 +109,15 @@ Other targets, outside CI:
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
-`make check`. The sign-off run of commit 7c0f88a above took 73 minutes of wall time
-and 309 CPU minutes for the converter (with other simulations beside it on the same
-8 cores) and 8 minutes and 12 CPU minutes for the core, which runs beside it. The
-thread-minutes of the converter's benches, from the times of each run's deck and log
-and so inflated by that load, were: calibrate 205 (33 runs, the longest 13 minutes),
-convert 183 (4 runs, the longest 54 minutes), comparator 10 (13 runs), settle 8,
-trim 8, and the logic bench and flow under 3 each. The convert runs bound the wall
-time. Since that run the convert deck uses KLU with `xtrtol=2`, compared with the
-default solver as recorded in Verification outside CI (Solver settings of the convert bench).
+`make check`. On commit 8c4e708 it took 36 minutes of wall time and 181 CPU minutes on
+8 cores, with up to six low-priority simulations of other records running beside it. The
+core sign-off (about 5 minutes) runs beside the converter's. The thread-minutes of
+the converter's benches, from the times of each run's deck and log, were: calibrate
+95 (33 runs, the longest 4 minutes), convert 66 (4 runs, the longest 18 minutes, the
+20 MS/s run), comparator 8 (13 runs), trim 6, settle 5 and the flow 2. The convert
+runs bound the wall time, so a machine with 2 cores should need an estimated 90 minutes (not run). The
+convert deck uses KLU with `xtrtol=2`, compared with the default solver as recorded
+in Verification outside CI (Solver settings of the convert bench).
 
 ## Sign-off
 
