@@ -116,8 +116,8 @@ save v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) 
 
 * TRIM FROM RESET RELEASE
 * The run stops once CALDONE has risen; without it the run ends past the 80-cycle
-* limit.
-stop when v(caldone) gt 1.75
+* limit. The threshold lies below the lowest supply, 1.62 V.
+stop when v(caldone) gt 1.3
 tran 5n 8.5u
 delete all
 wrdata cal.dat v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
