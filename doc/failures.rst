@@ -256,3 +256,13 @@ switch to 1.70 V and the sense device to 1.84 V, but the largest difference over
 device of the block stayed at 2.05 V at ff_hot, GS fell 0.2 to 0.6 ns later, and the
 staging depends on an RC delay. It was not taken into the converter, because the whole
 converter had not been run with it at every corner. Both rows stay pending.
+
+Core bench read a decision from the first period
+------------------------------------------------
+
+At the crossing ff_cold_high the core bench printed a decision time of 99 ns, its
+mark for a missed decision, although the comparator decided in 1.09 ns. The bench
+took the second rising edge of QP or QN as the decision of the second clock period,
+but the first period starts from the operating point and decided the other way
+there, so the count of edges was off by one. The bench now takes the first edge of
+QP or QN after the second CKC edge.

@@ -204,16 +204,22 @@ def parse_arguments(argv):
     return parser.parse_args(argv)
 
 
-def supply(argument):
+def corner_value(argument, variable, default):
+    """The argument if given, else the sign-off's environment variable, else the default.
+    None when the variable is not a number."""
     if argument is not None:
         return argument
-    text = os.environ.get("SIGNOFF_VDD", "").strip()
+    text = os.environ.get(variable, "").strip()
     if not text:
-        return 1.8
+        return default
     try:
         return float(text)
     except ValueError:
         return None
+
+
+def supply(argument):
+    return corner_value(argument, "SIGNOFF_VDD", 1.8)
 
 
 def fail(message):

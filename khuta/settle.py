@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from khuta.convert import crossings, supply
+from khuta.convert import corner_value, crossings, supply
 from khuta.wrdata import WaveformError, read_wrdata
 
 BITS = 10
@@ -205,13 +205,7 @@ def parse_arguments(argv):
 
 
 def reference(argument):
-    if argument is not None:
-        return argument
-    text = os.environ.get("SIGNOFF_VREF", "").strip()
-    try:
-        return float(text) if text else 1.0
-    except ValueError:
-        return None
+    return corner_value(argument, "SIGNOFF_VREF", 1.0)
 
 
 def fail(message):

@@ -9,6 +9,7 @@ import pytest
 
 from khuta.calibrate import measure_search
 from khuta.wrdata import read_wrdata
+from waveforms import drop_column, replace_field, swap_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "calibrate"
@@ -143,25 +144,6 @@ def cut_mid_row(text):
 def cut_mid_number(text):
     lines = text.splitlines()
     return "\n".join(lines[:len(lines) // 2] + [lines[len(lines) // 2].rstrip()[:-2]])
-
-
-def replace_field(text, line_number, column, value):
-    lines = text.splitlines()
-    fields = lines[line_number - 1].split()
-    fields[column] = value
-    lines[line_number - 1] = " " + "  ".join(fields) + " "
-    return "\n".join(lines) + "\n"
-
-
-def swap_rows(text, line_number):
-    lines = text.splitlines()
-    lines[line_number - 1], lines[line_number] = lines[line_number], lines[line_number - 1]
-    return "\n".join(lines) + "\n"
-
-
-def drop_column(text, column):
-    rows = [line.split() for line in text.splitlines()]
-    return "\n".join(" " + "  ".join(row[:column] + row[column + 1:]) + " " for row in rows) + "\n"
 
 
 DAMAGES = [

@@ -7,6 +7,8 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[1]))
 
 from khuta.convert import BITS, CALDONE, CLOCK, DATA, DONE, level_inputs
+import waveforms
+from waveforms import drop_column, drop_field, replace_field, swap_rows
 
 EDGE_S = 0.1e-9
 CLOCK_OFFSET_S = 5e-9
@@ -31,19 +33,8 @@ def reversed_bits(code):
 
 # WAVEFORMS
 
-class Trace:
-    def __init__(self, level=0.0):
-        self.level = level
-        self.points = [(0.0, level)]
-
-    def step(self, at, level):
-        if level != self.level:
-            self.points += [(at - EDGE_S / 2, self.level), (at + EDGE_S / 2, level)]
-            self.level = level
-
-    def sample(self, time):
-        times, levels = zip(*self.points)
-        return numpy.interp(time, times, levels)
+class Trace(waveforms.Trace):
+    edge = EDGE_S
 
 
 def waveform(codes, period=100e-9, start_cycle=START_CYCLE, done_delays=None, vdd=1.8,
@@ -118,31 +109,6 @@ def cut_mid_number(text):
 def cut_at_row(text, keep=0.5):
     lines = text.splitlines()
     return "\n".join(lines[:int(len(lines) * keep)]) + "\n"
-
-
-def replace_field(text, line_number, column, value):
-    lines = text.splitlines()
-    fields = lines[line_number - 1].split()
-    fields[column] = value
-    lines[line_number - 1] = " " + "  ".join(fields) + " "
-    return "\n".join(lines) + "\n"
-
-
-def drop_field(text, line_number):
-    lines = text.splitlines()
-    lines[line_number - 1] = " " + "  ".join(lines[line_number - 1].split()[:-1]) + " "
-    return "\n".join(lines) + "\n"
-
-
-def swap_rows(text, line_number):
-    lines = text.splitlines()
-    lines[line_number - 1], lines[line_number] = lines[line_number], lines[line_number - 1]
-    return "\n".join(lines) + "\n"
-
-
-def drop_column(text, column):
-    rows = [line.split() for line in text.splitlines()]
-    return "\n".join(" " + "  ".join(row[:column] + row[column + 1:]) + " " for row in rows) + "\n"
 
 
 # CASE LIST

@@ -5,7 +5,9 @@ import numpy
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parents[2]))
+sys.path.insert(0, str(HERE.parent))
 
+import waveforms
 from khuta.calibrate import CAL, CALDONE, CLOCK, DONE, RESET, TRIM
 
 DECISION = "v(d9)"
@@ -38,19 +40,8 @@ def clock_fall(cycle):
 
 # WAVEFORMS
 
-class Trace:
-    def __init__(self, level=0.0):
-        self.level = level
-        self.points = [(0.0, level)]
-
-    def step(self, at, level):
-        if level != self.level:
-            self.points += [(at - EDGE_S / 2, self.level), (at + EDGE_S / 2, level)]
-            self.level = level
-
-    def sample(self, time):
-        times, levels = zip(*self.points)
-        return numpy.interp(time, times, levels)
+class Trace(waveforms.Trace):
+    edge = EDGE_S
 
 
 def table(names, traces, stop):
