@@ -443,7 +443,7 @@ def trim():
     swap = pairs(("AP", "AN"), ("T5", "T5B"),
                  *[(f"{a}P{k}", f"{a}N{k}") for k in range(5) for a in "CM"],
                  *[(f"T{k}", f"T{k}B") for k in range(5)])
-    bank = [mos("n", f"CP{k}" + f" AP CP{k}" * 2 ** k, 0.6) for k in range(4, -1, -1)]
+    bank = [mos("n", f"CP{k}" + f" AP CP{k}" * 2 ** k, 0.95) for k in range(4, -1, -1)]
     nand_n, nand_p = [], []
     for k in range(4, -1, -1):     # weight 2^k, 0.6 * 2^k wide in fingers of up to 2.4
         fingers = max(1, 2 ** k // 4)
@@ -477,12 +477,12 @@ def comparator():
     pair = ["TAIL"] * 3 + [n for c in "ABBABAAB" for n in unit[c]] + ["TAIL"] * 2
     rows = [
         row([tap("ptap", "VSS", 1.0), mos("n", "TAIL CKC VSS", 1.1)],
-            [mos("n", pair, 2.25, 0.48, right=["INN"], tied=["TAIL"])]),
-        row([tap("ptap", "VSS", 1.0), mos("n", "QP LP VSS", 1), mos("n", "BP AP VSS", 1),
+            [mos("n", pair, 4.5, 0.48, right=["INN"], tied=["TAIL"])]),
+        row([tap("ptap", "VSS", 1.0), mos("n", "QP LP VSS", 1), mos("n", "BP AP VSS", 2),
              mos("n", "LP LN SP", 1), mos("n", "FOOT CKC VSS", 1)],
             [mos("n", "SP BP FOOT BN SN", 2, right=["BN"], shared=True)]),
         row([tap("ntap", "VDD", 1.5), mos("p", "VDD AP VDD AP VDD", 1.5, 1.0),
-             mos("p", "VDD CKC AP CKC VDD", 2), mos("p", "VDD AP BP AP VDD", 1)],
+             mos("p", "VDD CKC AP CKC VDD", 2), mos("p", "VDD AP BP AP VDD", 2)],
             [mos("p", "AP CKC AN", 1, both=["CKC"])]),
         row([tap("ntap", "VDD", 1.5), mos("p", "VDD LP QP LP VDD LP QP LP VDD", 1.5),
              mos("p", "LP CKC VDD CKC LP", 1)],
@@ -535,14 +535,16 @@ def clockgen():
              pulse_n, second_n, third_n, tap("ptap", "VSS", 2),
              mos("n", "PULSE READY VSS PX PULSE", 1), ready_n, px_n,
              mos("n", "QNOR QP VSS QN QNOR", 0.42),
-             mos("n", "VSS AN AH_N1 AP AHIB AN AH_N2 AP VSS", 0.42, 0.3),
+             mos("n", "VSS AP AH_N2 AN AHIB AP AH_N1 AN VSS", 0.42, 0.3),
              tap("ptap", "VSS", 2)]),
         row([tap("ntap", "VDD", 2), pulse_p, second_p, third_p, tap("ntap", "VDD", 2),
              mos("p", "VDD READY PL_N1 PX PULSE", 3.36), ready_p, px_p,
              mos("p", "VDD QP QN_N1 QN QNOR QP QN_N2 QN VDD", 0.84),
-             mos("plvt", "VDD AP AHIB AN VDD", 1, 0.35), tap("ntap", "VDD", 2)]),
+             mos("plvt", "VDD AN AHIB AP VDD", 1, 0.35), tap("ntap", "VDD", 2)]),
     ]
-    build("khuta_clockgen", ports, rows, order=["CKN", "VSS", "VDD", "FOOT"])
+    # AP and AN take their tracks and spines between the supplies and QP, which are still
+    # while the first stage integrates. With AHIB beside AN, its rise shifted the offset by -1 mV.
+    build("khuta_clockgen", ports, rows, order=["CKN", "VSS", "VDD", "AP", "AN", "FOOT", "QP", "QN"])
 
 
 CELLS = {"khuta_trim": trim, "khuta_comparator": comparator, "khuta_clockgen": clockgen}

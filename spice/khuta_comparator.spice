@@ -1,8 +1,8 @@
 .subckt khuta_comparator INP INN CKC QP QN AP AN VDD VSS
 
 * INPUT STAGE
-xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 1.44 times the old area for 2.5 mV offset sigma, same W/L so the same current
-xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=18 l=0.48 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches xin_p
+xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.48 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 1.3 mV offset sigma in fingers of 4.5; the higher gm/ID also shrinks the later stages' share
+xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.48 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ matches xin_p
 xtail TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ pair in moderate inversion; 2.5 ns at 1 mV at ss_cold with the drawn wiring
 xpre_ap AP CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ AP above 0.85 VDD 0.5 ns after CKC falls at ss_cold, drawn
 xpre_an AN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -11,14 +11,14 @@ xeq_a AP CKC AN VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * FIRST-STAGE LOAD
 * These gates invert over more of the AP and AN swing at high supply and temperature, which
 * weakens the trim where the input pair makes it strongest.
-xload_p VDD AP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim 9.5 mV at ss_cold, 17.3 mV at ff_hot
+xload_p VDD AP VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ trim 9.5 mV at ss_cold, 17.1 mV at ff_hot
 xload_n VDD AN VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * INVERTERS
-xinv_pn BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_pp BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switching point below mid-rail, for first-stage gain
-xinv_nn BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xinv_np BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_pn BP AP VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ threshold sigma 11 mV, against 20 mV at 1 um from the narrow-device term
+xinv_pp BP AP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switching point below mid-rail, for first-stage gain; 4 um for 0.6 mV at the input
+xinv_nn BN AN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv_np BN AN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * LATCH
 xlat_pp LP LN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -91,7 +91,7 @@ xun0_0 AN CN0 VSS khuta_trim_unit
 .ends khuta_trim
 
 .subckt khuta_trim_unit G C VSS
-xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 0.46 fF between inverted and depleted; sized for a 9 mV half range at ss_cold with the drawn AP and AN wiring
+xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ about 0.7 fF between inverted and depleted; sized for a 9.5 mV half range at ss_cold with the wider input pair and the drawn AP and AN wiring
 .ends khuta_trim_unit
 
 .subckt khuta_trim_inv A Y VDD VSS
