@@ -239,8 +239,24 @@ largest contributor. The tail was doubled afterwards for speed against the drawn
 wiring, which raises the pair's overdrive and lowers the first stage's gain, so the
 inverters and the latch count for more. The mean comes from the drawn wiring, which is
 matched to 0.14 fF between the mirror nets of the comparator but not in the trim
-bank. Both rows stay pending. The next step is larger inverter and latch devices,
-sized together with the trim range.
+bank. Both rows stayed pending after this attempt.
+
+The next attempt started from a breakdown. Each device group's threshold was shifted
+by 10 mV with a source in series with its gates and the offset bisected, and the
+sensitivities were weighted with the PDK's threshold sigma of each device. On the
+drawn core the pair gave 2.05 mV, the inverter PMOS 0.9 to 1.2 mV, the inverter NMOS up
+to 1.4 mV (ff_hot) and the latch about 0.4 mV per group, 2.4 to 2.7 mV in all. So the
+pair was still the largest term, and the 1.44 times larger pair had not shown in the
+figure because a sigma over ten samples scatters by about 25 percent. The pair went to
+36/0.48 (eight fingers of 4.5 um a side) and the inverters to 2/0.15 and 4/0.15, which
+gives 1.5 to 1.7 mV expected and 0.94 mV over the ten samples at tt.
+
+The mean came from the clock node, not the trim bank. The ready detector's AHIB
+track ran beside AN (2.4 fF against 0.2 fF on AP), and AHIB rises while the first stage
+integrates, so the loop benches read about 1.3 mV below the comparator bench (0.75 mV
+per fF on AN). The clock node's tracks were reordered so that AP and AN have equal
+neighbours that stay still during the integration, and the core bench offset is now
+within 0.01 mV at every corner.
 
 Sampling switch stress, first attempt
 -------------------------------------
@@ -266,3 +282,26 @@ took the second rising edge of QP or QN as the decision of the second clock peri
 but the first period starts from the operating point and decided the other way
 there, so the count of edges was off by one. The bench now takes the first edge of
 QP or QN after the second CKC edge.
+
+Wider input pair shrank the trim range
+--------------------------------------
+
+Doubling the input pair cut the trim half range at ss_cold from 9.2 to 6.7 mV, because
+of the pair's higher gm/ID and drain capacitance. Trim units of 0.95 um instead of 0.6
+um bring it back to 9.5 mV, with the largest step at ff_hot at 0.63 mV. The strength
+ratio between ff_hot and ss_cold (17.1 over 9.5 mV) leaves a window of about ten
+percent for the unit size between the range and the step rows.
+
+Calibration that did not start in one run
+-----------------------------------------
+
+Two calibrate runs out of about 150 did not complete the search. In one (tt, old
+comparator) CAL never rose, and in the other (crossing ff_hot_low, on an earlier
+tree) CAL fell after 42 votes but CALDONE never rose. The analog waveforms of the
+first run match a passing run exactly up to the clock edge at which the search logic
+should raise CAL, so the difference lies in the co-simulated logic. Its deck, rerun
+in place and in another folder, passed both times (49 cycles), and four more runs of
+the same bench and corner passed, so the failure did not repeat and its cause was not
+found. The ngspice co-simulation model states that it cannot abandon a time step once
+the logic has run, which is one possible source, but this was not confirmed. The item
+stays open in the list of pending items.
