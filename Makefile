@@ -4,7 +4,7 @@ CONFIG := signoff/khuta.toml
 
 CORE_CONFIG := signoff/core.toml
 CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cap_low ff_cap_high
-CROSSING_BENCHES := comparator trim settle calibrate
+CROSSING_BENCHES := comparator trim settle calibrate bootstrap
 MISMATCH_SEEDS := 3
 
 .PHONY: all convert check test signoff lock clean crossings mismatch

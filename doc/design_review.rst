@@ -149,13 +149,16 @@ it. A figure named here is printed by the bench before the dot.
      - The gate-sense NMOS sees 2.07 V drain to source at ss_cold and the sampling
        switch 2.19 V gate to drain at ff_hot, at track start after a full-scale step.
      - moderate
-     - Not mended yet. A staged boost fixed the two figures on a one-switch bench
-       but left 2.05 V on another device at ff_hot and was not run in the converter
-       (see the design failures). The rows hold the figures and the misses are
-       listed in the pending list.
+     - A staged boost holds the bottom plate at ground while the gate takes the
+       boost and then lifts it slowly, so the top plate follows the gate. The gate
+       is pulled down through a three-device stack and GS is held at VDD during
+       track. Switch and sense device are within 1.98 V at every corner. A bench of
+       both switches checks every device, and the START inverters still see 2.10 V
+       at ff_hot, which is listed in the pending list.
      - rows switch_gate_source, switch_gate_drain and sense_drain_source on
        ``convert.switch_vgs_max_v``, ``convert.switch_vgd_max_v`` and
-       ``convert.sense_vds_max_v``
+       ``convert.sense_vds_max_v``, and bootstrap_stress on
+       ``bootstrap.stress_max_v``
    * - V4
      - One START and ten comparator clocks a conversion were counted outside the
        repository.
@@ -168,10 +171,11 @@ it. A figure named here is printed by the bench before the dot.
      - The offset before trim reaches the trim half range at three sigma with no
        margin.
      - moderate
-     - The input pair went from 15/0.4 to 18/0.48 um (1.44 times the area). On the
-       drawn core the trim unit went from 0.42 to 0.6 um to keep the half range.
-       The sigma did not fall, since the pair is not the largest contributor, and
-       the row stays pending after its second attempt.
+     - A breakdown by device group showed the input pair as the largest term. The
+       pair went to 36/0.48 um and the first-stage inverters to 2/0.15 and 4/0.15 um,
+       and the trim unit to 0.95 um to keep the half range. The mean came from a
+       clock-node track beside AN and was removed by reordering the tracks. Both
+       rows are met on the drawn core.
      - rows untrimmed_3sigma, comparator_offset_sigma, trim_span, trim_step and
        decision_time
    * - V6
@@ -213,8 +217,8 @@ it. A figure named here is printed by the bench before the dot.
    * - P8
      - Cutting the offset sigma by area must stay within the 1.5 ns decision budget.
      - moderate
-     - The wider pair alone cost 50 ps at ss_cold on the schematic. The drawn
-       wiring cost far more, and the decision at 1 mV on the drawn core is over the
-       1.5 ns budget at ss_cold, inside the 3 ns row.
-     - ``comparator.decision_ns`` at ss_cold
-
+     - The pair at 36/0.48 um raised gm/ID, so the decision at 1 mV got faster
+       (1.73 ns at ss_cold on the comparator bench, against 1.79 ns before), but it
+       is over the 1.5 ns budget on the drawn core, inside the 3 ns row. The
+       first-stage reset at ss_cold went from 0.42 to 0.59 ns.
+     - ``comparator.decision_ns`` at ss_cold and the convert bench's timing margin

@@ -24,7 +24,7 @@ comparator offset at every reset release.
 ## Results
 
 The tables below are the sign-off's own tables (spec/table.md) from the CI run of
-commit 8c4e708: `.ci/run` on a clean clone beside the shared lock, with an empty
+commit 5115ba0: `.ci/run` on a clean clone beside the shared lock, with an empty
 HOME. It ended in `SIGNOFF OPEN` for the converter, with every failing row listed in
 `signoff/pending` and both of its planted faults caught, and in `SIGNOFF PASS` for
 the drawn core, with its layout fault caught by LVS.
@@ -38,13 +38,13 @@ block are not drawn). No figure comes from a model.
 |---|---|---|---|---|---|---|---|
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
-| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 16.055 | ns | ss_cold | 16.055 | 44.356 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.6113 | LSB | tt | 0.6113 | 0.6113 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.7273 | LSB | ff_hot | 0.5814 | 0.7273 | met on the schematic |
-| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.53125 | mV | ff_hot sample 7 | -0.53125 | 0.28125 | met on the schematic |
+| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 15.787 | ns | ss_cold | 15.787 | 44.48 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.5066 | LSB | tt | 0.5066 | 0.5066 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.6391 | LSB | ss_cold | 0.5066 | 0.6391 | met on the schematic |
+| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.46875 | mV | tt sample 4 | -0.46875 | 0.21875 | met on the schematic |
 | power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 49 | cycles | tt | 49 | 49 | met on the schematic |
-| comparator decision at 1 mV input (extracted) | at most 3 | 1.7913 | ns | ss_cold | 1.022 | 1.7913 | met |
-| power at 10 MS/s from supply and reference (transistors) | at most 500 | 382.32 | uW | tt | 382.32 | 382.32 | met on the schematic |
+| comparator decision at 1 mV input (extracted) | at most 3 | 1.7284 | ns | ss_cold | 1.0263 | 1.7284 | met |
+| power at 10 MS/s from supply and reference (transistors) | at most 500 | 411.22 | uW | tt | 411.22 | 411.22 | met on the schematic |
 | SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 |  | dB |  |  |  | not measured |
 | model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
 | 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
@@ -54,34 +54,37 @@ block are not drawn). No figure comes from a model.
 | worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
 | routed with no violation in the stock OpenROAD flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
 | a large residue of one sign, then 1 mV of the other sign one bit cycle later, decides correctly | at least 1 | 1 | flag | tt | 1 | 1 | met |
-| comparator offset sigma before the trim, fixed-seed mismatch | at most 3 | 3.2269 | mV | tt, sigma of 10 samples | 3.2269 | 3.2269 | missed |
-| trim half range, the smaller of the two sides | at least 9 | 9.1924 | mV | ss_cold | 9.1924 | 17.278 | met |
-| largest offset step between adjacent trim codes | at most 0.7 | 0.62598 | mV | ff_hot | 0.32422 | 0.62598 | met |
+| comparator offset sigma before the trim, fixed-seed mismatch | at most 3 | 0.94199 | mV | tt, sigma of 10 samples | 0.94199 | 0.94199 | met |
+| trim half range, the smaller of the two sides | at least 9 | 9.4756 | mV | ss_cold | 9.4756 | 17.051 | met |
+| largest offset step between adjacent trim codes | at most 0.7 | 0.62695 | mV | ff_hot | 0.33789 | 0.62695 | met |
 | offset threshold rises with the trim code over all 64 codes | at least 1 | 1 | flag | tt | 1 | 1 | met |
-| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -10.838 | mV | ff_hot, 3sigma of 10 samples | -10.838 | 7.9878 | missed on the schematic |
+| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -4.8684 | mV | ff_hot, 3sigma of 10 samples | -4.8684 | 4.6184 | met on the schematic |
 | every run of the offset bisection got a comparator decision | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | one decision for each of the 42 votes of the search, no period lost or doubled | at least 42, at most 42 | 42 | decisions | tt | 42 | 42 | met on the schematic |
-| DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1539 | LSB | ff_hot | 0.1135 | 0.1539 | met on the schematic |
+| DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1371 | LSB | ff_hot | 0.0996 | 0.1371 | met on the schematic |
 | residue still owed at the MSB edge beyond a tenth of the residue, which the returning tracking units may take | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | charge left by the input-tracking units off their own input at the sampling instant | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0832 | LSB | ff_hot | 0.0219 | 0.0832 | met on the schematic |
+| residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0865 | LSB | ff_hot | 0.0296 | 0.0865 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the settle bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the convert bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
-| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.7575 | V | ff_hot | 1.485 | 1.7575 | met on the schematic |
-| largest gate-to-drain difference of the sampling switches | at most 1.98 | 2.1978 | V | ff_hot | 1.7582 | 2.1978 | missed on the schematic |
-| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 2.0704 | V | ss_cold | 1.7466 | 2.0704 | missed on the schematic |
+| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6516 | V | ff_hot | 1.4189 | 1.6516 | met on the schematic |
+| largest gate-to-drain difference of the sampling switches | at most 1.98 | 1.6516 | V | ff_hot | 1.4066 | 1.6516 | met on the schematic |
+| largest gate, drain and source difference over every device of the sampling switches and the START inverters | at most 1.98 | 2.0989 | V | ff_hot | 1.7586 | 2.0989 | missed on the schematic |
+| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 1.1166 | V | ss_cold | 0.99376 | 1.1166 | met on the schematic |
 
 Drawn core (`signoff/core.toml`, kind analog):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| comparator decision at 1 mV input, with its trim bank at mid code and the clock node loading it (extracted core) | at most 3 | 1.9393 | ns | ss_cold | 1.1187 | 1.9393 | met |
+| comparator decision at 1 mV input, with its trim bank at mid code and the clock node loading it (extracted core) | at most 3 | 1.8205 | ns | ss_cold | 1.0893 | 1.8205 | met |
 
-The misses and the parts not built yet are listed in `signoff/pending`: the offset
-before trim (3 sigma beyond the trim half range, and the comparator's offset sigma
-over its budget), the device stress of the bootstrapped switch, and the model with
-everything that depends on it. The 20 MS/s stretch row, met on the schematic of the
-first cut, is missed on the drawn core, whose bit period at tt is 3.6 to 4.4 ns.
+The misses and the parts not built yet are listed in `signoff/pending`: the stress
+on the START inverters of the timing block at ff_hot (2.10 V against 1.98 V), the
+calibration search that did not start in two runs out of about 150 outside CI, and
+the model with everything that depends on it. The 20 MS/s stretch row, met on the
+schematic of the first cut, is missed on the drawn core, whose bit period at tt is 3.6
+to 4.4 ns. The runs outside CI (crossings, mismatch, solver settings) are recorded in
+Verification outside CI.
 
 The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
 one KLayout script, `layout/khuta_core.py`, and passes DRC (KLayout and Magic) and
@@ -109,15 +112,18 @@ Other targets, outside CI:
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
-`make check`. On commit 8c4e708 it took 36 minutes of wall time and 181 CPU minutes on
-8 cores, with up to six low-priority simulations of other records running beside it. The
-core sign-off (about 5 minutes) runs beside the converter's. The thread-minutes of
-the converter's benches, from the times of each run's deck and log, were: calibrate
-95 (33 runs, the longest 4 minutes), convert 66 (4 runs, the longest 18 minutes, the
-20 MS/s run), comparator 8 (13 runs), trim 6, settle 5 and the flow 2. The convert
-runs bound the wall time, so a machine with 2 cores should need an estimated 90 minutes (not run). The
-convert deck uses KLU with `xtrtol=2`, compared with the default solver as recorded
-in Verification outside CI (Solver settings of the convert bench).
+`make check`. On commit 5115ba0 it took 39 minutes of wall time on 8 cores and about
+212 thread-minutes of simulation, summed from the times of each run's deck and log.
+Simulations of other records ran beside it at low priority during its first 15 minutes
+(up to 16 processes on the 8 cores) and beside its last 15 minutes, so both figures are
+high. The core sign-off (about 5 minutes) runs beside the converter's. The
+thread-minutes of the converter's benches were: calibrate 91 (33 runs, the longest 4
+minutes), convert 77 (4 runs, the longest 21 minutes, the 20 MS/s run), the settle
+fault 9, comparator 8, trim 6, settle 6, the bootstrap bench 0.4 and the flow about
+2. On a machine with 2 cores the run should take an estimated 95 to 110 minutes, close
+to CI's 120 (not run); the calibrate bench's 33 runs are the largest share. The convert deck uses KLU with `xtrtol=2`, compared
+with the default solver as recorded in Verification outside CI (Solver settings of
+the convert bench).
 
 ## Sign-off
 
