@@ -67,7 +67,7 @@ Pins
 Operation
 ---------
 
-- Track (CLK high): both switches are on and 26 units of each C8 track their own
+- Track (CLK high): both switches are on and 32 units of each C8 track their own
   input. The bit cells are cleared and the clock node is held high.
 - Sample: CLK falls, the switch gates fall and the tracking units return to VREF.
   START follows once both sensed gates are below about 0.6 V.

@@ -31,8 +31,9 @@ it. A figure named here is printed by the bench before the dot.
    * - R2
      - Top-plate parasitics attenuate the DAC so a 2 Vpp sine clips.
      - serious
-     - 26 units of the VREF half of C8 track their own input in track and return
-       to VREF after the sampling instant.
+     - 32 units of the VREF half of C8 track their own input in track and return
+       to VREF after the sampling instant (26 before the comparator's input pair
+       was widened).
      - ``convert.reach_v``
    * - R3
      - Sensing the boosted gate with logic puts over 3 V on a thin oxide.

@@ -25,12 +25,12 @@ TOPP = "v(xadc.topp)"
 TOPN = "v(xadc.topn)"
 INP = "v(inp)"
 INN = "v(inn)"
-TRACKING_UNITS = 26
+TRACKING_UNITS = 32
 
 # Bottom-plate groups: name suffix, units, the state it holds after the sampling
 # instant (True is VREF), and the capacitor index it belongs to.
 GROUPS = [
-    ("8h", 102, True, 8), ("8t", 26, True, 8), ("8l", 128, False, 8),
+    ("8h", 96, True, 8), ("8t", 32, True, 8), ("8l", 128, False, 8),
     ("7h", 64, True, 7), ("7l", 64, False, 7),
     ("6h", 32, True, 6), ("6l", 32, False, 6),
     ("5h", 16, True, 5), ("5l", 16, False, 5),

@@ -33,8 +33,8 @@ XDACN TOPN BN8H BN8T BN8L BN7H BN7L BN6H BN6L BN5H BN5L BN4H BN4L BN3H BN3L BN2H
 * held at VREF throughout calibration.
 XTGP INP BP8T TRK TRKB VDD VSS khuta_tgate
 XTGN INN BN8T TRK TRKB VDD VSS khuta_tgate
-XTDP NLI9 BP8T TRKB TRK VREF VDD VSS khuta_driver_track
-XTDN PLI9 BN8T TRKB TRK VREF VDD VSS khuta_driver_track
+XTDP NLI9 BP8T TRKB TRK VREF VDD VSS khuta_driver_track wp=32 wn=4.9
+XTDN PLI9 BN8T TRKB TRK VREF VDD VSS khuta_driver_track wp=32 wn=4.9
 
 * DAC DRIVERS
 * VREF halves switch through the NMOS (0.15 um a unit) and ground halves through the

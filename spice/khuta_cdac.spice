@@ -5,15 +5,11 @@
 .subckt khuta_cdac TOP B8H B8T B8L B7H B7L B6H B6L B5H B5L B4H B4L B3H B3L B2H B2L B1H B1L B0 VSS
 
 * C8, 256 units
-* 26 units of the VREF half track the input during track, which offsets the
-* attenuation of about 3% top-plate parasitics and keeps the reach above 1.01 V.
+* 32 units of the VREF half track the input during track, which offsets the
+* attenuation of about 3.5% top-plate parasitics and keeps the reach above 1.01 V.
 XH8A TOP B8H VSS khuta_cdac_u64
 XH8B TOP B8H VSS khuta_cdac_u32
-XH8C TOP B8H VSS khuta_cdac_u4
-XH8D TOP B8H VSS khuta_cdac_u2
-XT8A TOP B8T VSS khuta_cdac_u16
-XT8B TOP B8T VSS khuta_cdac_u8
-XT8C TOP B8T VSS khuta_cdac_u2
+XT8 TOP B8T VSS khuta_cdac_u32
 XL8 TOP B8L VSS khuta_cdac_u128
 
 * C7 TO C1, SPLIT HALVES

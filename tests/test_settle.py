@@ -51,11 +51,11 @@ def test_settled_conversions_read_zero(tmp_path):
 # on the n side just after edge e.
 
 @pytest.mark.parametrize("side, suffix, edge, volts, units", [
-    ("p", "8h", 1, 0.010, 102),  # just moved to ground
+    ("p", "8h", 1, 0.010, 96),  # just moved to ground
     ("n", "8l", 1, -0.004, 128),  # just moved to VREF
     ("p", "7h", 3, 0.010, 64),
     ("p", "3l", 2, 0.008, 4),  # not moved yet
-    ("n", "8t", 5, 0.015, 26),
+    ("n", "8t", 5, 0.015, 32),
     ("n", "0", 9, 0.020, 1),
 ])
 def test_residue_of_one_group(tmp_path, side, suffix, edge, volts, units):
@@ -81,16 +81,16 @@ def test_residue_is_differential_charge(tmp_path, offsets, expected):
 def test_worst_residue_in_either_order(tmp_path, order):
     conversions = [Conversion(offsets={("p", "7h", 3): 0.010}), Conversion(offsets={("p", "8h", 1): 0.010})]
     figures = figures_of(tmp_path, conversions[::order])
-    assert figures["dac_residue_lsb"] == pytest.approx(lsb(102, 0.010))
+    assert figures["dac_residue_lsb"] == pytest.approx(lsb(96, 0.010))
     assert figures["dac_residue_edge"] == 1
 
 
 # MSB EDGE
 
 @pytest.mark.parametrize("top_difference, expected", [
-    (0.0, lsb(26, 0.020)),
-    (0.005, lsb(26, 0.020) - 0.1 * 0.005 / (2 / 1024)),
-    (-0.005, lsb(26, 0.020) - 0.1 * 0.005 / (2 / 1024)),
+    (0.0, lsb(32, 0.020)),
+    (0.005, lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024)),
+    (-0.005, lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024)),
     (0.020, 0.0),  # the allowance covers the whole residue
 ])
 def test_msb_edge_allowance(tmp_path, top_difference, expected):
@@ -105,7 +105,7 @@ def test_worst_msb_excess_in_either_order(tmp_path, order):
     conversions = [Conversion(offsets={("p", "8t", 0): 0.020}, top_difference=0.005),
                    Conversion(offsets={("n", "8t", 0): 0.005})]
     figures = figures_of(tmp_path, conversions[::order])
-    assert figures["msb_excess_lsb"] == pytest.approx(lsb(26, 0.020) - 0.1 * 0.005 / (2 / 1024))
+    assert figures["msb_excess_lsb"] == pytest.approx(lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024))
 
 
 # VREF ERROR
@@ -151,8 +151,8 @@ def test_track_dip_after_the_first_conversion(tmp_path):
 
 # TRACKING AT THE SAMPLING INSTANT
 
-@pytest.mark.parametrize("behind, expected", [((0.1, 0.0), 2.6), ((0.0, -0.1), 2.6), ((0.05, 0.05), 0.0),
-                                              ((0.05, -0.05), 2.6)])
+@pytest.mark.parametrize("behind, expected", [((0.1, 0.0), 3.2), ((0.0, -0.1), 3.2), ((0.05, 0.05), 0.0),
+                                              ((0.05, -0.05), 3.2)])
 def test_tracking_error(tmp_path, behind, expected):
     figures = figures_of(tmp_path, [Conversion(), Conversion(tracking=behind)])
     assert figures["tracking_error_lsb"] == pytest.approx(expected)
@@ -162,7 +162,7 @@ def test_tracking_error(tmp_path, behind, expected):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_tracking_error_in_either_order(tmp_path, order):
     conversions = [Conversion(tracking=(0.02, 0.0)), Conversion(tracking=(0.0, 0.06))][::order]
-    assert figures_of(tmp_path, conversions)["tracking_error_lsb"] == pytest.approx(26 * 0.06 / 512 / (2 / 1024))
+    assert figures_of(tmp_path, conversions)["tracking_error_lsb"] == pytest.approx(32 * 0.06 / 512 / (2 / 1024))
 
 
 # CLOCK COUNTS
