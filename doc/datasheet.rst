@@ -83,7 +83,7 @@ Operation
 Performance
 -----------
 
-Figures from the CI run of commit 8c4e708 (`signoff run` of the converter and of the
+Figures from the CI run of commit 426c4c3 (`signoff run` of the converter and of the
 drawn core). The comparator, trim bank and clock node are simulated from their
 extracted layout, with capacitance only, and every other block from its schematic.
 No figure comes from a model.
@@ -102,58 +102,58 @@ No figure comes from a model.
      - 32
      - 32
    * - Integral code error, best fit removed (LSB)
-     - 0.61
-     - 0.58
-     - 0.73
+     - 0.56
+     - 0.59
+     - 0.68
      - 1.5 (tt), 2 (every corner)
    * - Gain error (%)
-     - -2.18
-     - -2.77
-     - -1.46
-     -
+     - -2.53
+     - -3.23
+     - -1.56
+     - -
    * - Reach, input mapped to code 0 or 1023 (V)
-     - 1.021
-     - 1.027
-     - 1.014
+     - 1.025
+     - 1.032
+     - 1.015
      - at least 1.01
    * - Timing margin, DONE to next track (ns)
-     - 35.9
-     - 16.1
-     - 44.4
+     - 36.0
+     - 16.6
+     - 44.5
      - at least 10
    * - Power at 10 MS/s, VDD and VREF (uW)
-     - 382
-     - 307
-     - 504
+     - 412
+     - 330
+     - 547
      - 500 (tt)
    * - Comparator decision at 1 mV (ns), comparator bench
-     - 1.29
-     - 1.79
-     - 1.02
+     - 1.26
+     - 1.73
+     - 1.03
      - 3
    * - Comparator decision at 1 mV (ns), drawn clock node
-     - within 1.12 to 1.94
-     - 1.94
-     - within 1.12 to 1.94
+     - 1.33
+     - 1.82
+     - 1.09
      - 3
    * - Residual offset after trim, 10 samples (mV)
-     - within -0.34 to 0.09
-     - within -0.16 to 0.03
-     - within -0.53 to 0.28
+     - within -0.47 to -0.03
+     - within -0.28 to 0.22
+     - within -0.28 to 0.03
      - +/-1
    * - Offset before trim, mean and sigma of 10 samples (mV)
-     - -1.1, 2.8
-     - -1.3, 2.6
-     - -1.4, 3.1
-     - 3 sigma within +/-9 (missed)
+     - -0.33, 1.37
+     - -0.40, 1.10
+     - -0.12, 1.58
+     - 3 sigma within +/-9
    * - Trim half range (mV)
-     - 14.3
-     - 9.2
-     - 17.3
+     - 14.24
+     - 9.48
+     - 17.05
      - at least 9
    * - Largest trim step (mV)
      - 0.51
-     - 0.32
+     - 0.34
      - 0.63
      - at most 0.7
    * - Cycles from reset release to CALDONE
@@ -162,31 +162,37 @@ No figure comes from a model.
      - 49
      - 80
    * - DAC residue owed at a comparator edge (LSB)
-     - 0.12
-     - 0.11
+     - 0.14
+     - 0.08
      - 0.15
      - 0.25
    * - VREF error at a comparator edge (LSB)
-     - 0.06
-     - 0.02
+     - 0.05
+     - 0.03
      - 0.08
      - 0.25
    * - Sampling switch gate to drain, largest (V)
-     - 1.88
-     - 1.76
-     - 2.20
-     - 1.98 (missed)
+     - 1.53
+     - 1.41
+     - 1.67
+     - 1.98
    * - Gate-sense drain to source, largest (V)
-     - 1.90
-     - 2.07
-     - 1.75
-     - 1.98 (missed)
+     - 1.05
+     - 1.12
+     - 0.99
+     - 1.98
+   * - Every device of the switches and START inverters (V)
+     - 1.93
+     - 1.76
+     - 2.10
+     - 1.98 (missed at ff_hot)
 
-The power rose from 227 uW on the schematic to 382 uW at tt with the drawn core and
-the larger clock buffer, comparator tail and trim units, and it is still inside the
-500 uW row. At 20 MS/s the converter no longer completes its conversions at tt (0 of
-32 levels), since the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt.
-That stretch row was met on the schematic of the first cut.
+The power rose from 227 uW on the schematic of the first cut to 412 uW at tt with the
+drawn core, the larger clock buffer, comparator and trim units, and the staged boost
+of the sampling switches. It is inside the 500 uW row, which applies at tt. At 20 MS/s
+the converter no longer completes its conversions at tt (0 of 32 levels), since the
+drawn core lengthened the bit period to 3.5 to 4.5 ns at tt. That stretch row was met
+on the schematic of the first cut.
 
 Area
 ----
@@ -199,9 +205,9 @@ The drawn core from the core sign-off (`CELL.area_um2`):
    * - Cell
      - Area (um2)
    * - khuta_comparator
-     - 762
+     - 829
    * - khuta_trim
-     - 1628
+     - 1648
    * - khuta_clockgen
      - 1379
 

@@ -335,3 +335,14 @@ the same bench and corner passed, so the failure did not repeat and its cause wa
 found. The ngspice co-simulation model states that it cannot abandon a time step once
 the logic has run, which is one possible source, but this was not confirmed. The item
 stays open in the list of pending items.
+
+Reach lost to the wider comparator pair
+---------------------------------------
+
+After the comparator's input pair was doubled, the sign-off run of commit 5115ba0
+read a reach of 1.003 V at ff_hot against the 1.01 V that keeps a 2 Vpp sine from
+clipping (1.013 V at tt and 1.020 V at ss_cold). The pair's gate capacitance on the top
+plates raised the converter's gain. The reach had no row then, and it has one now.
+More input-tracking units in C8 lower the gain by about 0.2 percent each, so 32 units
+instead of 26 were taken from its VREF half, with the tracking driver scaled alike.
+A trial with 30 units gave 1.021 V at tt.

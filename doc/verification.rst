@@ -9,10 +9,13 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench at the crossings that the
-specification's supply, temperature and passive ranges allow, on commit 5115ba0
-(the comparator, trim, settle and calibrate benches, and the core sign-off's bench).
-The bootstrap bench was run at the same corners by ``signoff sim`` directly, because
-it is not yet in the target. The corners are:
+specification's supply, temperature and passive ranges allow (the comparator, trim,
+settle and calibrate benches, and the core sign-off's bench), on commit 5115ba0. The
+bootstrap bench was run at the same corners by ``signoff sim`` directly on that
+commit, and is now in the target. The settle bench was run again on commit 426c4c3,
+after the input-tracking units of C8 went from 26 to 32, and its figures below are
+from that run. The other benches hold no part that this change touched. The corners
+are:
 
 .. list-table::
    :header-rows: 1
@@ -88,17 +91,17 @@ it is not yet in the target. The corners are:
      - 0.34
      - 0.63
    * - DAC residue (LSB, at most 0.25)
-     - 0.095
-     - 0.120
-     - 0.138
-     - 0.082
-     - 0.136
+     - 0.081
+     - 0.092
+     - 0.179
+     - 0.077
+     - 0.119
    * - VREF error (LSB, at most 0.25)
-     - 0.038
-     - 0.060
-     - 0.066
-     - 0.024
-     - 0.075
+     - 0.037
+     - 0.061
+     - 0.064
+     - 0.026
+     - 0.078
    * - Tracking error and clock counts
      - 0, 0
      - 0, 0
@@ -156,7 +159,8 @@ Mismatch
 
 ``make mismatch`` ran the whole converter at tt with the sign-off's mismatch drawn in
 every device (DAC capacitors and comparator included) for seeds 1 to 3, on commit
-5115ba0, beside the run without mismatch.
+5115ba0, beside the run without mismatch. This was before the input-tracking units
+went from 26 to 32 (commit 426c4c3), and it was not run again after that change.
 
 .. list-table::
    :header-rows: 1

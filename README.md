@@ -24,7 +24,7 @@ comparator offset at every reset release.
 ## Results
 
 The tables below are the sign-off's own tables (spec/table.md) from the CI run of
-commit 5115ba0: `.ci/run` on a clean clone beside the shared lock, with an empty
+commit 426c4c3: `.ci/run` on a clean clone beside the shared lock, with an empty
 HOME. It ended in `SIGNOFF OPEN` for the converter, with every failing row listed in
 `signoff/pending` and both of its planted faults caught, and in `SIGNOFF PASS` for
 the drawn core, with its layout fault caught by LVS.
@@ -38,13 +38,13 @@ block are not drawn). No figure comes from a model.
 |---|---|---|---|---|---|---|---|
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
-| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 15.787 | ns | ss_cold | 15.787 | 44.48 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.5066 | LSB | tt | 0.5066 | 0.5066 | met on the schematic |
-| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.6391 | LSB | ss_cold | 0.5066 | 0.6391 | met on the schematic |
+| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 16.625 | ns | ss_cold | 16.625 | 44.532 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.5625 | LSB | tt | 0.5625 | 0.5625 | met on the schematic |
+| integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.6848 | LSB | ff_hot | 0.5625 | 0.6848 | met on the schematic |
 | comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.46875 | mV | tt sample 4 | -0.46875 | 0.21875 | met on the schematic |
 | power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 49 | cycles | tt | 49 | 49 | met on the schematic |
 | comparator decision at 1 mV input (extracted) | at most 3 | 1.7284 | ns | ss_cold | 1.0263 | 1.7284 | met |
-| power at 10 MS/s from supply and reference (transistors) | at most 500 | 411.22 | uW | tt | 411.22 | 411.22 | met on the schematic |
+| power at 10 MS/s from supply and reference (transistors) | at most 500 | 412.04 | uW | tt | 412.04 | 412.04 | met on the schematic |
 | SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 |  | dB |  |  |  | not measured |
 | model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
 | 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
@@ -61,16 +61,17 @@ block are not drawn). No figure comes from a model.
 | comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -4.8684 | mV | ff_hot, 3sigma of 10 samples | -4.8684 | 4.6184 | met on the schematic |
 | every run of the offset bisection got a comparator decision | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
 | one decision for each of the 42 votes of the search, no period lost or doubled | at least 42, at most 42 | 42 | decisions | tt | 42 | 42 | met on the schematic |
-| DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1371 | LSB | ff_hot | 0.0996 | 0.1371 | met on the schematic |
+| DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1513 | LSB | ff_hot | 0.0803 | 0.1513 | met on the schematic |
 | residue still owed at the MSB edge beyond a tenth of the residue, which the returning tracking units may take | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | charge left by the input-tracking units off their own input at the sampling instant | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0865 | LSB | ff_hot | 0.0296 | 0.0865 | met on the schematic |
+| residue error from the VREF deviation at each comparator clock edge | at most 0.25 | 0.0811 | LSB | ff_hot | 0.0301 | 0.0811 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the settle bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the convert bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
-| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6516 | V | ff_hot | 1.4189 | 1.6516 | met on the schematic |
-| largest gate-to-drain difference of the sampling switches | at most 1.98 | 1.6516 | V | ff_hot | 1.4066 | 1.6516 | met on the schematic |
+| differential input that maps to the last code, so that a 2 Vpp sine does not clip | at least 1.01 | 1.0148 | V | ff_hot | 1.0148 | 1.0324 | met on the schematic |
+| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6514 | V | ff_hot | 1.4183 | 1.6514 | met on the schematic |
+| largest gate-to-drain difference of the sampling switches | at most 1.98 | 1.6655 | V | ff_hot | 1.4065 | 1.6655 | met on the schematic |
 | largest gate, drain and source difference over every device of the sampling switches and the START inverters | at most 1.98 | 2.0989 | V | ff_hot | 1.7586 | 2.0989 | missed on the schematic |
-| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 1.1166 | V | ss_cold | 0.99376 | 1.1166 | met on the schematic |
+| largest drain-to-source difference of the gate-sense devices | at most 1.98 | 1.1165 | V | ss_cold | 0.99349 | 1.1165 | met on the schematic |
 
 Drawn core (`signoff/core.toml`, kind analog):
 
@@ -112,18 +113,18 @@ Other targets, outside CI:
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
-`make check`. On commit 5115ba0 it took 39 minutes of wall time on 8 cores and about
-212 thread-minutes of simulation, summed from the times of each run's deck and log.
-Simulations of other records ran beside it at low priority during its first 15 minutes
-(up to 16 processes on the 8 cores) and beside its last 15 minutes, so both figures are
-high. The core sign-off (about 5 minutes) runs beside the converter's. The
-thread-minutes of the converter's benches were: calibrate 91 (33 runs, the longest 4
-minutes), convert 77 (4 runs, the longest 21 minutes, the 20 MS/s run), the settle
-fault 9, comparator 8, trim 6, settle 6, the bootstrap bench 0.4 and the flow about
-2. On a machine with 2 cores the run should take an estimated 95 to 110 minutes, close
-to CI's 120 (not run); the calibrate bench's 33 runs are the largest share. The convert deck uses KLU with `xtrtol=2`, compared
-with the default solver as recorded in Verification outside CI (Solver settings of
-the convert bench).
+`make check`. On commit 426c4c3 it took 36 minutes of wall time on 8 cores and about
+210 thread-minutes of simulation, summed from the times of each run's deck and log.
+Five low-priority simulations of other records ran beside it during its first 11
+minutes and again during its last 6, so both figures are somewhat high. The core
+sign-off (about 5 minutes) runs beside the converter's. The thread-minutes of the
+converter's benches were: calibrate 97 (33 runs, the longest 5 minutes), convert 73 (4
+runs, the longest 21 minutes, the 20 MS/s run), comparator 8, trim 6, settle 5, the
+settle fault 5, the bootstrap bench 0.5 and the flow about 2, and the core bench 14.
+On a machine with 2 cores the run should take an estimated 95 to 110 minutes, close
+to CI's 120 (not run); the calibrate bench's 33 runs are the largest share. The
+convert deck uses KLU with `xtrtol=2`, compared with the default solver as recorded
+in Verification outside CI (Solver settings of the convert bench).
 
 ## Sign-off
 
