@@ -191,7 +191,8 @@ The power rose from 227 uW on the schematic of the first cut to 412 uW at tt wit
 drawn core, the larger clock buffer, comparator and trim units, and the staged boost
 of the sampling switches. It is inside the 500 uW row, which applies at tt. At 20 MS/s
 the converter no longer completes its conversions at tt (0 of 32 levels), since the
-drawn core lengthened the bit period to 3.5 to 4.5 ns at tt. That stretch row was met
+drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (CKC rising edges in the
+convert run at tt of the same CI run). That stretch row was met
 on the schematic of the first cut.
 
 Area

@@ -346,3 +346,12 @@ plates raised the converter's gain. The reach had no row then, and it has one no
 More input-tracking units in C8 lower the gain by about 0.2 percent each, so 32 units
 instead of 26 were taken from its VREF half, with the tracking driver scaled alike.
 A trial with 30 units gave 1.021 V at tt.
+
+Calibrate bench ran past CALDONE at the low supply
+--------------------------------------------------
+
+The calibrate bench stopped its trim run when CALDONE passed 1.75 V, which a 1.62 V
+supply never reaches, so at ss_cold and at the low-supply crossings every run went on
+to the full 8.5 us and took nearly twice as long. The measurement was not affected,
+since the post script reads CALDONE at half the supply. The stop threshold is now
+1.3 V, below the lowest supply.

@@ -83,8 +83,8 @@ The misses and the parts not built yet are listed in `signoff/pending`: the stre
 on the START inverters of the timing block at ff_hot (2.10 V against 1.98 V), the
 calibration search that did not start in two runs out of about 150 outside CI, and
 the model with everything that depends on it. The 20 MS/s stretch row, met on the
-schematic of the first cut, is missed on the drawn core, whose bit period at tt is 3.6
-to 4.4 ns. The runs outside CI (crossings, mismatch, solver settings) are recorded in
+schematic of the first cut, is missed on the drawn core, whose bit period at tt is 3.5
+to 4.5 ns (CKC rising edges in the convert run at tt of the same CI run). The runs outside CI (crossings, mismatch, solver settings) are recorded in
 Verification outside CI.
 
 The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
