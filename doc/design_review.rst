@@ -154,8 +154,11 @@ it. A figure named here is printed by the bench before the dot.
        boost and then lifts it slowly, so the top plate follows the gate. The gate
        is pulled down through a three-device stack and GS is held at VDD during
        track. Switch and sense device are within 1.98 V at every corner. A bench of
-       both switches checks every device, and the START inverters still see 2.10 V
-       at ff_hot, which is listed in the pending list.
+       both switches, driven by the timing block, checks every device read from the
+       netlist. The START inverters still see 2.10 V at ff_hot: the sensed gate's
+       60 ps edge pushes their weak PMOS's output 120 mV past VDD, and slowing them
+       delays TRK past the MSB settling. With the limit equal to the ff_hot supply
+       the row is out of reach after three recorded attempts and stays pending.
      - rows switch_gate_source, switch_gate_drain and sense_drain_source on
        ``convert.switch_vgs_max_v``, ``convert.switch_vgd_max_v`` and
        ``convert.sense_vds_max_v``, and bootstrap_stress on

@@ -14,8 +14,10 @@ settle and calibrate benches, and the core sign-off's bench), on commit 5115ba0.
 bootstrap bench was run at the same corners by ``signoff sim`` directly on that
 commit, and is now in the target. The settle bench was run again on commit 426c4c3,
 after the input-tracking units of C8 went from 26 to 32, and its figures below are
-from that run. The other benches hold no part that this change touched. The corners
-are:
+from that run. The other benches hold no part that this change touched. The
+bootstrap bench was run again at the crossings on commit 001737e, after it took its
+track control from the timing block and its figures from every device of the
+simulated netlist; its rows below are from that run. The corners are:
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +123,7 @@ are:
      - -0.03
      - 0.03
    * - Sampling switch gate to drain (V, at most 1.98)
-     - 1.38
+     - 1.37
      - 1.38
      - 1.70
      - 1.37
@@ -131,17 +133,18 @@ are:
      - 1.11
      - 1.07
      - 1.08
-     - 1.10
+     - 1.09
    * - Every device of the switches and START inverters (V, at most 1.98)
-     - 1.74
-     - 1.74
-     - **2.12**
      - 1.75
+     - 1.75
+     - **2.14**
+     - 1.76
      - **2.10**
 
 Every row is met at every crossing except the bootstrap stress row at the two 1.98 V
 crossings, which misses as it does at ff_hot, on the START inverters. It is in the
-pending list. The comparator and trim benches hold no resistor or MIM capacitor, so
+pending list, out of reach after three attempts (Design failures, Sampling switch
+stress, third attempt). The comparator and trim benches hold no resistor or MIM capacitor, so
 ss_cap_low and ff_cap_high give the ss_cold and ff_hot figures there. The comparator
 bench prints no first-stage reset time (99) at the slow crossings, because its 0.6 ns
 low phase ends before the first stage has recovered (0.59 ns at ss_cold). That
