@@ -7,12 +7,12 @@ from pathlib import Path
 import numpy
 
 from khuta.convert import corner_value, crossings, supply
+from khuta.netlist import NetlistError, instance_parts, read_netlist
 from khuta.wrdata import WaveformError, read_wrdata
 
 BITS = 10
 FULL_SCALE_V = 2.0
 LSB_V = FULL_SCALE_V / 2**BITS  # differential, referred to the top plates without attenuation
-UNITS = 512  # units a side; top-plate parasitics are left out, which overstates both errors
 DONE_LEAD_S = 0.5e-9  # the settled state is read this long before CLK rises
 EDGE_FRACTION = 0.1  # of VDD, where CKC starts to rise and the comparator tail is still off
 MSB_SHARE = 0.1  # of the residue, allowed at the MSB edge for the returning tracking units
@@ -25,25 +25,72 @@ TOPP = "v(xadc.topp)"
 TOPN = "v(xadc.topn)"
 INP = "v(inp)"
 INN = "v(inn)"
-TRACKING_UNITS = 32
-
-# Bottom-plate groups: name suffix, units, the state it holds after the sampling
-# instant (True is VREF), and the capacitor index it belongs to.
-GROUPS = [
-    ("8h", 96, True, 8), ("8t", 32, True, 8), ("8l", 128, False, 8),
-    ("7h", 64, True, 7), ("7l", 64, False, 7),
-    ("6h", 32, True, 6), ("6l", 32, False, 6),
-    ("5h", 16, True, 5), ("5l", 16, False, 5),
-    ("4h", 8, True, 4), ("4l", 8, False, 4),
-    ("3h", 4, True, 3), ("3l", 4, False, 3),
-    ("2h", 2, True, 2), ("2l", 2, False, 2),
-    ("1h", 1, True, 1), ("1l", 1, False, 1),
-    ("0", 1, True, 0),
-]
+CDAC = "khuta_cdac"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 
 class MeasureError(Exception):
     pass
+
+
+@dataclass
+class Group:
+    suffix: str  # of the bottom-plate net, "8h" for B8H
+    units: int
+    high: bool  # the state it holds after the sampling instant: True is VREF
+    cap: int  # the capacitor index it belongs to
+
+
+@dataclass
+class Array:
+    groups: list
+    units: int  # a side, the dummy included; top-plate parasitics are left out, which overstates both errors
+
+    @property
+    def tracking_units(self):
+        return sum(group.units for group in self.groups if group.suffix.endswith("t"))
+
+    def group(self, suffix):
+        return next(group for group in self.groups if group.suffix == suffix)
+
+
+# The units of each bottom-plate group are counted in the DAC's own netlist. H halves
+# and the input-tracking units (T) hold VREF after the sampling instant, L halves
+# ground, and C0 VREF.
+
+def read_array(path):
+    try:
+        subckts, _ = read_netlist(path)
+    except NetlistError as error:
+        raise MeasureError(str(error))
+    if CDAC not in subckts:
+        raise MeasureError(f"{path} holds no subcircuit {CDAC}")
+
+    def count(model):
+        if model == MIM:
+            return 1
+        if model not in subckts:
+            raise MeasureError(f"{model} under {CDAC} is neither a unit capacitor nor a subcircuit")
+        return sum(count(instance_parts(line)[2]) for line in subckts[model].lines if line.startswith("x"))
+
+    units, total = {}, 0
+    for line in subckts[CDAC].lines:
+        if not line.startswith("x"):
+            continue
+        _, ports, model = instance_parts(line)
+        number = count(model)
+        total += number
+        bottom = ports[1]
+        if bottom == "vss":
+            continue  # the dummy
+        suffix = bottom[1:]
+        if not bottom.startswith("b") or not suffix[:1].isdigit():
+            raise MeasureError(f"{CDAC}: bottom plate {bottom} is not named B<index><half>")
+        units[suffix] = units.get(suffix, 0) + number
+    groups = [Group(suffix, number, suffix[1:] in ("h", "t", ""), int(suffix[0])) for suffix, number in units.items()]
+    if not groups:
+        raise MeasureError(f"{CDAC} has no bottom-plate group")
+    return Array(groups, total)
 
 
 @dataclass
@@ -66,30 +113,30 @@ def plate(side, suffix):
 # the edge, and the VREF error is the VREF deviation from its settled value times the
 # units on VREF, both over the units of a side.
 
-def targets_at(edge_index, final_high):
+def targets_at(array, edge_index, final_high):
     moved = set(range(8, 8 - edge_index, -1))
-    return {(side, suffix): (final_high[(side, suffix)] if cap in moved else initial)
-            for side in "pn" for suffix, _, initial, cap in GROUPS}
+    return {(side, group.suffix): (final_high[(side, group.suffix)] if group.cap in moved else group.high)
+            for side in "pn" for group in array.groups}
 
 
-def edge_errors(waveform, instant, targets, vref_settled):
+def edge_errors(array, waveform, instant, targets, vref_settled):
     time = waveform.time
     vref = float(numpy.interp(instant, time, waveform.column(VREF)))
     owed = {"p": 0.0, "n": 0.0}
     on_vref = {"p": 0, "n": 0}
     for side in "pn":
-        for suffix, units, _, _ in GROUPS:
-            high = targets[(side, suffix)]
+        for group in array.groups:
+            high = targets[(side, group.suffix)]
             rail = vref if high else 0.0
-            value = float(numpy.interp(instant, time, waveform.column(plate(side, suffix))))
-            owed[side] += units * (value - rail)
-            on_vref[side] += units if high else 0
-    residue = (owed["p"] - owed["n"]) / UNITS
-    vref_error = (vref - vref_settled) * (on_vref["p"] - on_vref["n"]) / UNITS
+            value = float(numpy.interp(instant, time, waveform.column(plate(side, group.suffix))))
+            owed[side] += group.units * (value - rail)
+            on_vref[side] += group.units if high else 0
+    residue = (owed["p"] - owed["n"]) / array.units
+    vref_error = (vref - vref_settled) * (on_vref["p"] - on_vref["n"]) / array.units
     return abs(residue) / LSB_V, abs(vref_error) / LSB_V
 
 
-def measure(waveform, vdd, vref_nominal):
+def measure(waveform, vdd, vref_nominal, array):
     time = waveform.time
     threshold = vdd / 2
     clock_rises, clock_falls = crossings(time, waveform.column(CLOCK), threshold)
@@ -108,7 +155,7 @@ def measure(waveform, vdd, vref_nominal):
         for side, source in (("p", INP), ("n", INN)):
             plate_v = float(numpy.interp(fall, time, waveform.column(plate(side, "8t"))))
             owed[side] = plate_v - float(numpy.interp(fall, time, waveform.column(source)))
-        tracking.append(abs(owed["p"] - owed["n"]) * TRACKING_UNITS / UNITS / LSB_V)
+        tracking.append(abs(owed["p"] - owed["n"]) * array.tracking_units / array.units / LSB_V)
 
     edges, clock_counts, start_counts, dips, track_dips = [], [], [], [], []
     for number, fall in enumerate(clock_falls):
@@ -132,7 +179,7 @@ def measure(waveform, vdd, vref_nominal):
             track_dips.append(vref_settled - float(numpy.min(vref[track])))
         final_high = {}
         for side in "pn":
-            for suffix, _, _, _ in GROUPS:
+            for suffix in (group.suffix for group in array.groups):
                 value = float(numpy.interp(end, time, waveform.column(plate(side, suffix))))
                 final_high[(side, suffix)] = value > vref_nominal / 2
         instants = []
@@ -143,7 +190,8 @@ def measure(waveform, vdd, vref_nominal):
                                    f"at {clock * 1e9:.3f} ns")
             instants.append(started[-1])
         for index, instant in enumerate(instants):
-            residue, vref_error = edge_errors(waveform, instant, targets_at(index, final_high), vref_settled)
+            residue, vref_error = edge_errors(array, waveform, instant, targets_at(array, index, final_high),
+                                              vref_settled)
             edges.append(Edge(number, index, float(instant), residue, vref_error))
     if not clock_counts:
         raise MeasureError("no conversion window closes inside the waveform")
@@ -196,6 +244,8 @@ def parse_arguments(argv):
     parser.add_argument("--dir", type=Path, default=None,
                         help="run folder (default $SIGNOFF_DIR, then the current directory)")
     parser.add_argument("--file", default="settle.dat", help="wrdata file in the run folder")
+    parser.add_argument("--netlist", default="cells.spice",
+                        help="netlist in the run folder that holds the DAC, for its unit counts")
     parser.add_argument("--vdd", type=float, default=None,
                         help="logic supply in V (default $SIGNOFF_VDD, then 1.8)")
     parser.add_argument("--vref", type=float, default=None,
@@ -226,7 +276,14 @@ def main(argv=None):
     path = folder / arguments.file
     try:
         waveform = read_wrdata(path)
-        figures, edges = measure(waveform, vdd, vref)
+    except WaveformError as error:
+        return fail(f"{path}: {error}")
+    try:
+        array = read_array(folder / arguments.netlist)
+    except MeasureError as error:
+        return fail(str(error))
+    try:
+        figures, edges = measure(waveform, vdd, vref, array)
     except (WaveformError, MeasureError) as error:
         return fail(f"{path}: {error}")
 

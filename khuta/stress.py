@@ -1,8 +1,3 @@
-"""Largest terminal differences of every device below the named instances.
-
-The devices and their nets come from the netlist that was simulated (the deck and the
-files it includes); the voltages come from the binary raw file that the deck writes.
-"""
 import argparse
 import os
 import re
@@ -11,6 +6,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy
+
+from khuta.netlist import NetlistError, instance_parts, read_netlist
 
 # Terminal order of each kit device: MOSFETs d g s b, the MIM capacitor c0 c1, the
 # poly resistors r0 r1 and substrate.
@@ -29,14 +26,8 @@ CHANNEL = (("g", "s"), ("g", "d"), ("d", "s"))
 BODY = (("b", "s"), ("b", "d"), ("g", "b"))
 
 
-class StressError(Exception):
+class StressError(NetlistError):
     pass
-
-
-@dataclass
-class Subckt:
-    ports: list
-    lines: list
 
 
 @dataclass
@@ -44,68 +35,6 @@ class Device:
     path: str  # below the named instance, dotted
     model: str
     nets: dict  # terminal to flat net name
-
-
-# NETLIST
-
-def logical_lines(text):
-    """Lines with continuations joined, comments and blank lines dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not lines:
-                raise StressError(f"a continuation line opens the netlist: {raw!r}")
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def read_netlist(deck):
-    """The deck's top-level lines and every subcircuit of it and its includes."""
-    subckts, top = {}, []
-    pending = [Path(deck)]
-    seen = set()
-    kit = Path(os.environ["PDK_ROOT"]) if os.environ.get("PDK_ROOT") else None
-    while pending:
-        path = pending.pop(0)
-        if path in seen:
-            continue
-        seen.add(path)
-        if not path.is_file():
-            raise StressError(f"{path} is missing")
-        current = None
-        for line in logical_lines(path.read_text(errors="replace")):
-            words = line.split()
-            if words[0].lower() == ".include":
-                included = Path(words[1].strip("'\""))
-                if not included.is_absolute():
-                    included = path.parent / included
-                # The kit's model files hold no subcircuit of the design.
-                if kit is None or kit not in included.parents:
-                    pending.append(included)
-                continue
-            line = line.lower()
-            words = line.split()
-            if words[0] == ".subckt":
-                ports = [word for word in words[2:] if "=" not in word]
-                current = Subckt(ports, [])
-                subckts[words[1]] = current
-            elif words[0] == ".ends":
-                current = None
-            elif current is not None:
-                current.lines.append(line)
-            elif path == Path(deck):
-                top.append(line)
-    return subckts, top
-
-
-def instance_parts(line):
-    words = [word for word in line.split() if "=" not in word]
-    return words[0], words[1:-1], words[-1]
 
 
 def flatten(subckts, name, nets, prefix, below):
@@ -244,7 +173,9 @@ def figure_name(group, path, suffix):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m khuta.stress",
+        description="Largest terminal differences of every device below the named instances.")
     parser.add_argument("--raw", default="stress.raw")
     parser.add_argument("--deck", default="run.sp")
     parser.add_argument("--group", action="append", required=True,
@@ -283,7 +214,7 @@ def main(argv=None):
                         value, _, _ = largest(vectors, device, body_pairs)
                         key = figure_name(name, device.path, "body_max_v")
                         body_figures[key] = max(body_figures.get(key, 0.0), value)
-    except StressError as error:
+    except NetlistError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
 

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,18 +22,23 @@ NAMES = ["dac_residue_lsb", "dac_residue_edge", "vref_error_lsb", "vref_error_ed
          "clocks_max", "starts_min", "starts_max"]
 
 
+ARRAY = settle_cases.ARRAY
+UNITS = {group.suffix: group.units for group in ARRAY.groups}
+
+
 def lsb(units, volts):
-    return abs(units * volts) / 512 / (2 / 1024)
+    return abs(units * volts) / ARRAY.units / (2 / 1024)
 
 
 def write(folder, table, names=None):
+    shutil.copy(ROOT / "spice" / "khuta_cdac.spice", folder / "cells.spice")
     (folder / "settle.dat").write_text(settle_cases.wrdata_text(table, names))
     return folder / "settle.dat"
 
 
 def figures_of(folder, conversions):
     path = write(folder, settle_cases.columns(conversions))
-    figures, _ = measure(read_wrdata(path), vdd=1.8, vref_nominal=1.0)
+    figures, _ = measure(read_wrdata(path), vdd=1.8, vref_nominal=1.0, array=ARRAY)
     return figures
 
 
@@ -51,16 +57,16 @@ def test_settled_conversions_read_zero(tmp_path):
 # on the n side just after edge e.
 
 @pytest.mark.parametrize("side, suffix, edge, volts, units", [
-    ("p", "8h", 1, 0.010, 96),  # just moved to ground
-    ("n", "8l", 1, -0.004, 128),  # just moved to VREF
+    ("p", "8h", 1, 0.010, UNITS["8h"]),  # just moved to ground
+    ("n", "8l", 1, -0.004, UNITS["8l"]),  # just moved to VREF
     ("p", "7h", 3, 0.010, 64),
     ("p", "3l", 2, 0.008, 4),  # not moved yet
-    ("n", "8t", 5, 0.015, 32),
+    ("n", "8t", 5, 0.015, UNITS["8t"]),
     ("n", "0", 9, 0.020, 1),
 ])
 def test_residue_of_one_group(tmp_path, side, suffix, edge, volts, units):
     figures = figures_of(tmp_path, [Conversion(offsets={(side, suffix, edge): volts})])
-    assert figures["dac_residue_lsb"] == pytest.approx(abs(units * volts) / 512 / (2 / 1024))
+    assert figures["dac_residue_lsb"] == pytest.approx(lsb(units, volts))
     assert figures["dac_residue_edge"] == edge
     assert figures["vref_error_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["msb_excess_lsb"] == pytest.approx(0, abs=1e-9)
@@ -81,16 +87,16 @@ def test_residue_is_differential_charge(tmp_path, offsets, expected):
 def test_worst_residue_in_either_order(tmp_path, order):
     conversions = [Conversion(offsets={("p", "7h", 3): 0.010}), Conversion(offsets={("p", "8h", 1): 0.010})]
     figures = figures_of(tmp_path, conversions[::order])
-    assert figures["dac_residue_lsb"] == pytest.approx(lsb(96, 0.010))
+    assert figures["dac_residue_lsb"] == pytest.approx(lsb(UNITS["8h"], 0.010))
     assert figures["dac_residue_edge"] == 1
 
 
 # MSB EDGE
 
 @pytest.mark.parametrize("top_difference, expected", [
-    (0.0, lsb(32, 0.020)),
-    (0.005, lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024)),
-    (-0.005, lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024)),
+    (0.0, lsb(UNITS["8t"], 0.020)),
+    (0.005, lsb(UNITS["8t"], 0.020) - 0.1 * 0.005 / (2 / 1024)),
+    (-0.005, lsb(UNITS["8t"], 0.020) - 0.1 * 0.005 / (2 / 1024)),
     (0.020, 0.0),  # the allowance covers the whole residue
 ])
 def test_msb_edge_allowance(tmp_path, top_difference, expected):
@@ -105,7 +111,7 @@ def test_worst_msb_excess_in_either_order(tmp_path, order):
     conversions = [Conversion(offsets={("p", "8t", 0): 0.020}, top_difference=0.005),
                    Conversion(offsets={("n", "8t", 0): 0.005})]
     figures = figures_of(tmp_path, conversions[::order])
-    assert figures["msb_excess_lsb"] == pytest.approx(lsb(32, 0.020) - 0.1 * 0.005 / (2 / 1024))
+    assert figures["msb_excess_lsb"] == pytest.approx(lsb(UNITS["8t"], 0.020) - 0.1 * 0.005 / (2 / 1024))
 
 
 # VREF ERROR
@@ -121,7 +127,7 @@ def test_worst_msb_excess_in_either_order(tmp_path, order):
 ])
 def test_vref_dip_at_an_edge(tmp_path, bits, edge, units):
     figures = figures_of(tmp_path, [Conversion(bits, dips={edge: 0.002})])
-    assert figures["vref_error_lsb"] == pytest.approx(units * 0.002 / 512 / (2 / 1024), abs=1e-9)
+    assert figures["vref_error_lsb"] == pytest.approx(lsb(units, 0.002), abs=1e-9)
     assert figures["vref_error_edge"] == edge
     assert figures["vref_dip_conversion_mv"] == pytest.approx(2.0)
     assert figures["dac_residue_lsb"] == pytest.approx(0, abs=1e-9)
@@ -151,8 +157,8 @@ def test_track_dip_after_the_first_conversion(tmp_path):
 
 # TRACKING AT THE SAMPLING INSTANT
 
-@pytest.mark.parametrize("behind, expected", [((0.1, 0.0), 3.2), ((0.0, -0.1), 3.2), ((0.05, 0.05), 0.0),
-                                              ((0.05, -0.05), 3.2)])
+@pytest.mark.parametrize("behind, expected", [((0.1, 0.0), lsb(UNITS["8t"], 0.1)), ((0.0, -0.1), lsb(UNITS["8t"], 0.1)),
+                                              ((0.05, 0.05), 0.0), ((0.05, -0.05), lsb(UNITS["8t"], 0.1))])
 def test_tracking_error(tmp_path, behind, expected):
     figures = figures_of(tmp_path, [Conversion(), Conversion(tracking=behind)])
     assert figures["tracking_error_lsb"] == pytest.approx(expected)
@@ -162,7 +168,7 @@ def test_tracking_error(tmp_path, behind, expected):
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_tracking_error_in_either_order(tmp_path, order):
     conversions = [Conversion(tracking=(0.02, 0.0)), Conversion(tracking=(0.0, 0.06))][::order]
-    assert figures_of(tmp_path, conversions)["tracking_error_lsb"] == pytest.approx(32 * 0.06 / 512 / (2 / 1024))
+    assert figures_of(tmp_path, conversions)["tracking_error_lsb"] == pytest.approx(lsb(UNITS["8t"], 0.06))
 
 
 # CLOCK COUNTS
@@ -263,3 +269,60 @@ def test_refused_comparator_clock_off_the_ground(tmp_path, capsys):
     write(tmp_path, table)
     assert settle.main(["--dir", str(tmp_path), "--vdd", "1.8", "--vref", "1.0"]) == 1
     assert capsys.readouterr().err.startswith("settle: error:")
+
+
+# UNIT COUNTS FROM THE NETLIST
+
+def test_array_is_binary():
+    capacitors = {}
+    for group in ARRAY.groups:
+        capacitors[group.cap] = capacitors.get(group.cap, 0) + group.units
+    assert capacitors == {cap: 2**cap for cap in range(1, 9)} | {0: 1}
+    assert ARRAY.units == 512  # with the dummy
+    assert ARRAY.tracking_units == UNITS["8t"] > 0
+
+
+CDAC_TEXT = """* small array
+.subckt khuta_cdac TOP B1H B1T B1L B0 VSS
+XH TOP B1H VSS u1
+XT TOP B1T VSS u1
+XL TOP B1L VSS u2
+XC0 TOP B0 VSS u1
+XD TOP VSS VSS u1
+CTW TOP VSS 1f
+.ends
+.subckt u1 TOP BOT VSS
+XC TOP BOT sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+.ends
+.subckt u2 TOP BOT VSS
+XA TOP BOT VSS u1
+XB TOP BOT VSS u1
+.ends
+"""
+
+
+def test_array_read_from_a_netlist(tmp_path):
+    (tmp_path / "cells.spice").write_text(CDAC_TEXT)
+    array = settle.read_array(tmp_path / "cells.spice")
+    assert [(group.suffix, group.units, group.high, group.cap) for group in array.groups] == [
+        ("1h", 1, True, 1), ("1t", 1, True, 1), ("1l", 2, False, 1), ("0", 1, True, 0)]
+    assert (array.units, array.tracking_units) == (6, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (CDAC_TEXT.replace("khuta_cdac", "other_dac"), "holds no subcircuit khuta_cdac"),
+    (CDAC_TEXT.replace("XL TOP B1L VSS u2", "XL TOP B1L VSS u3"), "neither a unit capacitor nor a subcircuit"),
+    (CDAC_TEXT.replace("XT TOP B1T VSS u1", "XT TOP TRK VSS u1"), "is not named B<index><half>"),
+])
+def test_array_refused(tmp_path, text, message):
+    (tmp_path / "cells.spice").write_text(text)
+    with pytest.raises(settle.MeasureError, match=message):
+        settle.read_array(tmp_path / "cells.spice")
+
+
+def test_command_line_refuses_a_missing_netlist(tmp_path):
+    write(tmp_path, settle_cases.columns([Conversion()] * 2))
+    (tmp_path / "cells.spice").unlink()
+    result = run(tmp_path)
+    assert result.returncode != 0
+    assert "cells.spice is missing" in result.stderr

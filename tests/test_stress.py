@@ -16,7 +16,7 @@ XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 w=1
 .subckt boost ON G VDD VSS
 XI ON ONB VDD VSS inv
 XC G ONB sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XM G ONB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XM G ONB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $ pulls G down
 .ends
 """
 

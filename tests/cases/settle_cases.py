@@ -1,8 +1,9 @@
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy
 
-from khuta.settle import CKC, CLOCK, GROUPS, INN, INP, START, TOPN, TOPP, VREF, plate
+from khuta.settle import CKC, CLOCK, INN, INP, START, TOPN, TOPP, VREF, plate, read_array
 from make_cases import EDGE_S, Trace
 
 PERIOD_S = 100e-9
@@ -18,7 +19,9 @@ HOLD_AFTER_S = 0.5e-9
 RESET_DELAY_S = 1e-9
 TRACK_DIP_S = (2e-9, 4e-9)
 TOP_COMMON_V = 0.5
-INITIAL = {suffix: initial for suffix, _, initial, _ in GROUPS}
+# The project's DAC netlist gives the groups, as the run's netlist does in the sign-off.
+ARRAY = read_array(Path(__file__).resolve().parents[2] / "spice" / "khuta_cdac.spice")
+INITIAL = {group.suffix: group.high for group in ARRAY.groups}
 
 
 @dataclass
@@ -57,7 +60,7 @@ def columns(conversions, vdd=1.8, vref=1.0):
     clock, ckc, start = Trace(), Trace(), Trace()
     reference = Trace(vref)
     top = {"p": Trace(TOP_COMMON_V), "n": Trace(TOP_COMMON_V)}
-    state = {(side, suffix): Trace(float(initial)) for side in "pn" for suffix, _, initial, _ in GROUPS}
+    state = {(side, group.suffix): Trace(float(group.high)) for side in "pn" for group in ARRAY.groups}
     offset = {key: Trace() for key in state}
     behind = {"p": Trace(), "n": Trace()}
 
@@ -81,11 +84,11 @@ def columns(conversions, vdd=1.8, vref=1.0):
             top[side].step(rise + RESET_DELAY_S, TOP_COMMON_V)
 
         for edge, bit in enumerate(conversion.bits):
-            for suffix, _, _, cap in GROUPS:
-                if cap == 8 - edge:
+            for group in ARRAY.groups:
+                if group.cap == 8 - edge:
                     for side in "pn":
                         moved = edge_time(fall, edge) + MOVE_DELAY_S
-                        state[(side, suffix)].step(moved, float(final_high(side, bit)))
+                        state[(side, group.suffix)].step(moved, float(final_high(side, bit)))
         for (side, suffix, edge), volts in conversion.offsets.items():
             offset[(side, suffix)].step(instant(fall, edge) - HOLD_BEFORE_S, volts)
             offset[(side, suffix)].step(instant(fall, edge) + HOLD_AFTER_S, 0.0)
