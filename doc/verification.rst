@@ -162,8 +162,8 @@ Mismatch
 
 ``make mismatch`` ran the whole converter at tt with the sign-off's mismatch drawn in
 every device (DAC capacitors and comparator included) for seeds 1 to 3, on commit
-5115ba0, beside the run without mismatch. This was before the input-tracking units
-went from 26 to 32 (commit 426c4c3), and it was not run again after that change.
+8c49253, beside the run without mismatch. The converter's netlists there are those of
+commit 426c4c3, with 32 input-tracking units in C8.
 
 .. list-table::
    :header-rows: 1
@@ -175,35 +175,37 @@ went from 26 to 32 (commit 426c4c3), and it was not run again after that change.
      - Trim code
      - Timing margin (ns)
    * - no mismatch
-     - 0.51
-     - -1.36
+     - 0.56
+     - -2.53
      - -0.03
      - 32
-     - 35.87
+     - 36.03
    * - seed 1
-     - 1.01
-     - -1.33
-     - 0.16
+     - 0.70
+     - -2.54
+     - 0.25
      - 33
-     - 35.87
+     - 35.90
    * - seed 2
-     - 0.51
-     - -1.34
-     - 0.06
+     - 0.59
+     - -2.51
+     - 0.13
      - 28
-     - 35.80
+     - 35.64
    * - seed 3
-     - 0.51
-     - -1.36
-     - 0.03
+     - 0.57
+     - -2.53
+     - 0.06
      - 29
-     - 36.48
+     - 36.32
 
 All 32 levels convert in every seed, and no code moves by more than one from the run
-without mismatch. The kit's MIM mismatch coefficient (4.7e-3 um) amounts to about
-0.05 LSB on the largest capacitor, so the spread comes from
-the code edges that the trimmed comparator offset moves. Three seeds say little about
-the spread of the integral error. The seeds are fixed, so the runs repeat.
+without mismatch (9, 5 and 3 of the 32 codes move by one). The gain error moved
+from about -1.3% (26 tracking units, commit 5115ba0) to -2.5%, and its cause was not
+analysed. The kit's MIM mismatch coefficient (4.7e-3 um) amounts to about 0.05 LSB on the
+largest capacitor, so the spread comes from the code edges that the trimmed
+comparator offset moves. Three seeds say little about the spread of the integral
+error. The seeds are fixed, so the runs repeat.
 
 Solver settings of the convert bench
 ------------------------------------
