@@ -12,6 +12,7 @@ MISMATCH_SEEDS := 3
 all: rtl
 
 include mk/logic.mk
+include mk/model.mk
 include mk/layout.mk
 
 # MAIN JOB

@@ -111,6 +111,7 @@ Other targets, outside CI:
 | `make layout-png` | Redraws `doc/core_layout.png` from the GDS |
 | `make crossings` | Each block's shortest bench at the supply, temperature and passive crossings of `crossings/corners.toml` |
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
+| `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
 `make check`. On commit 426c4c3 it took 36 minutes of wall time on 8 cores and about
