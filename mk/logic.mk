@@ -1,10 +1,12 @@
 LOGIC_RTL       := rtl/khuta_cal.sv
 LOGIC_COSIM     := rtl/khuta_cal_cosim.sv
+LOGIC_MODEL     := model/khuta_model_comparator.sv
 LOGIC_COSIM_SO  := build/rtl/khuta_cal_cosim.so
 LOGIC_BENCH     := build/logic/verilator/khuta_cal_tb
+LOGIC_BENCH_LOG := build/logic/bench.log
 LOGIC_RESET_VVP := build/logic/khuta_cal_reset.vvp
 
-.PHONY: rtl logic-lint logic-test logic-reset logic-flow logic-clean
+.PHONY: rtl logic-lint logic-test logic-bench logic-reset logic-flow logic-clean
 
 # COSIMULATION LIBRARY
 # vlnggen names its output after the first .v argument and ignores .sv
@@ -23,13 +25,20 @@ $(LOGIC_COSIM_SO): $(LOGIC_RTL) $(LOGIC_COSIM)
 logic-lint:
 	verilator --lint-only -Wall --top-module khuta_cal_cosim $(LOGIC_RTL) $(LOGIC_COSIM)
 
-$(LOGIC_BENCH): $(LOGIC_RTL) tests/logic/khuta_cal_tb.sv
+$(LOGIC_BENCH): $(LOGIC_RTL) $(LOGIC_MODEL) tests/logic/khuta_cal_tb.sv
 	@mkdir -p build/logic
-	verilator --binary --timing -j 2 --top-module khuta_cal_tb -Mdir build/logic/verilator \
+	verilator --binary --timing -j 1 --top-module khuta_cal_tb -Mdir build/logic/verilator \
 	  -o khuta_cal_tb $^ > build/logic/verilator.log 2>&1 || { cat build/logic/verilator.log; exit 1; }
 
 logic-test: logic-lint $(LOGIC_BENCH)
 	$(LOGIC_BENCH) +verilator+quiet
+
+# The sign-off judges the failures line, so a failing case ends this target
+# normally and only a bench that never printed the line fails it.
+logic-bench: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) +verilator+quiet > $(LOGIC_BENCH_LOG) 2>&1 || true
+	grep '^PASS \|^FAIL \|^failures = ' $(LOGIC_BENCH_LOG) || true
+	grep -q '^failures = [0-9]*$$' $(LOGIC_BENCH_LOG)
 
 # RESET TEST
 logic-reset:

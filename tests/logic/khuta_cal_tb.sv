@@ -1,4 +1,4 @@
-// Self-checking testbench of the offset search around a behavioural comparator.
+// Self-checking testbench of the offset search around the model's comparator.
 `timescale 1ns / 1ps
 
 module khuta_cal_tb;
@@ -27,6 +27,7 @@ module khuta_cal_tb;
   end
 
   // RANDOM NUMBERS
+  // Dither for d9 outside the decisions of the search.
   int unsigned state = 32'd12345;
 
   function automatic real uniform();
@@ -36,33 +37,45 @@ module khuta_cal_tb;
     return (real'(state) + 1.0) / 4294967297.0;
   endfunction
 
-  function automatic real gaussian();
-    real radius;
-    radius = $sqrt(-2.0 * $ln(uniform()));
-    return radius * $cos(6.283185307179586 * uniform());
-  endfunction
+  // COMPARATOR
+  // The inputs are shorted while cal is high, so vin stays at zero.
+  logic strobe = 1'b0;
+  logic decided;
+  real  vin    = 0.0;
 
-  // BEHAVIOURAL COMPARATOR
-  // Offset threshold at the comparator input, rising with the trim code.
-  real offset_mv  = 0.0;
-  real noise_mv   = 0.0;
-  real step_mv    = 0.45;
-  int  skip_every = 0;     // every Nth period gives no done, 0 for none
-  bit  dead       = 1'b0;
-  int  period     = 0;
-  int  votes      = 0;     // done pulses while cal is high
+  khuta_model_comparator comparator (.clk(strobe), .vin(vin), .trim(trim), .d(decided));
 
-  function automatic real threshold_mv(logic [5:0] code);
-    return step_mv * (real'(code) - 41.0) + offset_mv;
-  endfunction
+  // TRIM TABLE
+  // Largest trim step of the trim bench at ff_hot and at ss_cold, the strongest
+  // and the weakest corners of the sign-off.
+  localparam real TRIM_STEP_STRONG_V = 0.63e-3;
+  localparam real TRIM_STEP_WEAK_V   = 0.34e-3;
+  localparam int  TRIM_MID           = 32;
+
+  real step_v = TRIM_STEP_STRONG_V;
+
+  task automatic load_trim(real step);
+    step_v = step;
+    for (int c = 0; c < 64; c++) comparator.set_trim(6'(c), step * real'(c - TRIM_MID));
+  endtask
 
   function automatic logic [5:0] expected_code();
     logic [5:0] best;
     best = 6'd0;
     for (int c = 0; c < 64; c++)
-      if (threshold_mv(6'(c)) < 0.0) best = 6'(c);
+      if (comparator.offset_v + comparator.trim_v[c] < 0.0) best = 6'(c);
     return best;
   endfunction
+
+  function automatic string step_name();
+    return $sformatf("%.2f mV step", step_v * 1e3);
+  endfunction
+
+  // DECISIONS
+  int  skip_every = 0;     // every Nth period gives no done, 0 for none
+  bit  dead       = 1'b0;
+  int  period     = 0;
+  int  votes      = 0;     // done pulses while cal is high
 
   // With flips set, votes 1, 3 and 5 of every seven are inverted, so only a
   // true majority of seven gives the right code.
@@ -74,13 +87,16 @@ module khuta_cal_tb;
     if (!dead && !(skip_every != 0 && period % skip_every == 0) && (en || awake_off)) begin
       #3;
       if (cal && en) begin
-        d9 = (threshold_mv(trim) + noise_mv * gaussian()) < 0.0;
+        strobe = 1'b1;
+        #1;
+        d9 = decided;
         if (flips && votes % 7 inside {1, 3, 5}) d9 = ~d9;
+        #1;
+        votes++;
       end else begin
         d9 = uniform() < 0.5;
+        #2;
       end
-      #2;
-      if (cal && en) votes++;
       done = 1'b1;
     end
   end
@@ -89,8 +105,9 @@ module khuta_cal_tb;
   // still high when the search updates cal.
   always @(posedge clk) begin
     #1;
-    done = 1'b0;
-    d9   = uniform() < 0.5;
+    done   = 1'b0;
+    strobe = 1'b0;
+    d9     = uniform() < 0.5;
   end
 
   // CLOCK ACTIVITY
@@ -148,9 +165,11 @@ module khuta_cal_tb;
     end
   endtask
 
-  task automatic setup_comparator(real offset, real noise, int skip, bit off);
-    offset_mv  = offset;
-    noise_mv   = noise;
+  // Offsets and noise are given in mV at the comparator input.
+  task automatic setup_comparator(real step, real offset_mv, real noise_mv = 0.0, int unsigned seed = 1,
+                                  int skip = 0, bit off = 1'b0);
+    load_trim(step);
+    comparator.configure(offset_mv * 1e-3, noise_mv * 1e-3, seed);
     skip_every = skip;
     dead       = off;
     flips      = 1'b0;
@@ -158,93 +177,133 @@ module khuta_cal_tb;
     votes      = 0;
   endtask
 
+  function automatic string corner_name(real step);
+    return (step == TRIM_STEP_STRONG_V) ? "strong" : "weak";
+  endfunction
+
   // CASES
   task automatic case_nominal();
     string detail;
-    setup_comparator(0.3, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_STRONG_V, 0.3);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
     watch(100);
-    detail = $sformatf("cal at edge %0d, caldone at edge %0d, %0d votes, code %0d (expected %0d)",
-                       cal_edge, caldone_edge, votes, trim, expected_code());
+    detail = $sformatf("%s, cal at edge %0d, caldone at edge %0d, %0d votes, code %0d (expected %0d)",
+                       step_name(), cal_edge, caldone_edge, votes, trim, expected_code());
     report("nominal", cal_edge == 6 && caldone_edge == 48 && votes == 42 && !cal
            && trim == expected_code(), detail);
   endtask
 
-  task automatic case_sweep();
-    int  misses;
-    int  worst_edge;
+  // Offsets from 35 steps below to 35 steps above mid code, both rails included.
+  task automatic case_sweep(real step);
+    int    misses;
+    int    worst_edge;
     string detail;
     misses     = 0;
     worst_edge = 0;
     calen = 1'b1;
     en    = 1'b1;
     for (int i = 0; i <= 44; i++) begin
-      setup_comparator(-22.0 + 1.003 * i, 0.0, 0, 1'b0);
+      setup_comparator(step, step * 1e3 * (-35.0 + 1.593 * i));
       release_reset();
       watch(100);
-      if (caldone_edge == 0 || trim != expected_code()) misses++;
+      if (caldone_edge == 0 || votes != 42 || trim != expected_code()) misses++;
       if (caldone_edge > worst_edge) worst_edge = caldone_edge;
     end
-    detail = $sformatf("45 offsets from -22 to +22 mV, %0d wrong codes, latest caldone at edge %0d",
-                       misses, worst_edge);
-    report("offset_sweep", misses == 0 && worst_edge <= 80, detail);
+    detail = $sformatf("%s, 45 offsets from %.1f to %.1f mV, %0d wrong codes, latest caldone at edge %0d",
+                       step_name(), -35.0 * step * 1e3, 35.1 * step * 1e3, misses, worst_edge);
+    report({"offset_sweep_", corner_name(step)}, misses == 0 && worst_edge <= 80, detail);
   endtask
 
-  task automatic case_noise();
-    int  worst;
-    int  error;
-    string detail;
-    worst = 0;
+  // Half a step inside the last code, then one and eight steps beyond it.
+  task automatic case_range_ends(real step);
+    real        shifts [3] = '{31.5, 32.5, 40.0};
+    logic [5:0] rail;
+    int         misses;
+    string      detail;
+    string      codes;
+    misses = 0;
+    codes  = "";
+    calen = 1'b1;
+    en    = 1'b1;
+    for (int i = 0; i < 6; i++) begin
+      setup_comparator(step, (i % 2 == 0 ? 1.0 : -1.0) * shifts[i / 2] * step * 1e3);
+      rail = (i % 2 == 0) ? 6'd0 : 6'd63;
+      release_reset();
+      watch(100);
+      codes = {codes, $sformatf(" %0d", trim)};
+      if (caldone_edge != 48 || votes != 42 || trim != rail || expected_code() != rail) misses++;
+    end
+    detail = $sformatf("%s, offsets of +/-31.5, 32.5 and 40 steps give codes%s, %0d wrong",
+                       step_name(), codes, misses);
+    report({"range_ends_", corner_name(step)}, misses == 0, detail);
+  endtask
+
+  task automatic case_noise(real step);
+    int         worst;
+    int         error;
+    real        worst_offset;
+    logic [5:0] worst_code;
+    logic [5:0] worst_ideal;
+    string      detail;
+    worst = -1;
     calen = 1'b1;
     en    = 1'b1;
     for (int i = 0; i < 20; i++) begin
-      setup_comparator(-8.0 + 0.83 * i, 0.4, 0, 1'b0);
+      setup_comparator(step, step * 1e3 * (-25.0 + 2.63 * i), 0.4, 32'd1000 + i);
       release_reset();
       watch(100);
       error = int'(trim) - int'(expected_code());
       if (error < 0) error = -error;
       if (caldone_edge == 0) error = 64;
-      if (error > worst) worst = error;
+      if (error > worst) begin
+        worst        = error;
+        worst_offset = comparator.offset_v;
+        worst_code   = trim;
+        worst_ideal  = expected_code();
+      end
     end
-    detail = $sformatf("20 offsets with 0.4 mV rms noise, worst code error %0d", worst);
-    report("noise", worst <= 1, detail);
+    detail = $sformatf("%s, 20 offsets within 25 steps of mid code with 0.4 mV rms noise, worst code error %0d at %.2f mV (code %0d, ideal %0d)",
+                       step_name(), worst, worst_offset * 1e3, worst_code, worst_ideal);
+    report({"noise_", corner_name(step)}, worst <= 1, detail);
   endtask
 
-  task automatic case_majority();
+  task automatic case_majority(real step);
     int    misses;
     string detail;
     misses = 0;
     calen = 1'b1;
     en    = 1'b1;
     for (int i = 0; i < 9; i++) begin
-      setup_comparator(-9.0 + 2.27 * i, 0.0, 0, 1'b0);
+      setup_comparator(step, step * 1e3 * (-14.3 + 3.6 * i));
       flips = 1'b1;
       release_reset();
       watch(100);
       if (caldone_edge == 0 || trim != expected_code()) misses++;
     end
-    detail = $sformatf("9 offsets with three of every seven votes inverted, %0d wrong codes", misses);
-    report("majority", misses == 0, detail);
+    detail = $sformatf("%s, 9 offsets with three of every seven votes inverted, %0d wrong codes",
+                       step_name(), misses);
+    report({"majority_", corner_name(step)}, misses == 0, detail);
   endtask
 
-  task automatic case_missing_done();
+  task automatic case_missing_done(real step, int skip);
     string detail;
-    setup_comparator(-3.1, 0.0, 3, 1'b0);
+    setup_comparator(step, -3.1, 0.0, 1, skip);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
-    watch(120);
-    detail = $sformatf("every third done missing, %0d votes, caldone at edge %0d, code %0d (expected %0d)",
-                       votes, caldone_edge, trim, expected_code());
-    report("missing_done", caldone_edge > 48 && votes == 42 && trim == expected_code(), detail);
+    watch(150);
+    detail = $sformatf("%s, one done in every %0d missing, %0d votes, caldone at edge %0d, code %0d (expected %0d)",
+                       step_name(), skip, votes, caldone_edge, trim, expected_code());
+    report({"missing_done_", corner_name(step)}, caldone_edge > 48 && votes == 42
+           && trim == expected_code(), detail);
   endtask
 
   task automatic case_dead_comparator();
     bit    held;
     string detail;
-    setup_comparator(5.0, 0.0, 0, 1'b1);
+    setup_comparator(TRIM_STEP_STRONG_V, 5.0, 0.0, 1, 0, 1'b1);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
@@ -257,25 +316,30 @@ module khuta_cal_tb;
     report("dead_comparator", held && cal, detail);
   endtask
 
+  // Done still pulses with random d9 while en is low, and none of it may
+  // reach the capture register.
   task automatic case_enable_low_at_release();
     bit    idle;
+    int    captures;
     string detail;
-    setup_comparator(4.4, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_WEAK_V, 4.4);
     awake_off = 1'b1;
     calen = 1'b1;
     en    = 1'b0;
     release_reset();
+    captures = capture_edges;
     idle = 1'b1;
     for (int k = 1; k <= 100; k++) begin
       cycles(1);
       if (caldone || cal || trim != 6'd32) idle = 1'b0;
     end
+    captures = capture_edges - captures;
     #30;
     en = 1'b1;
     watch(100);
-    detail = $sformatf("idle while en low %0b, after en rises cal at edge %0d, caldone at edge %0d, code %0d (expected %0d)",
-                       idle, cal_edge, caldone_edge, trim, expected_code());
-    report("enable_low_at_release", idle && caldone_edge != 0 && caldone_edge <= 80
+    detail = $sformatf("%s, idle while en low %0b with %0d decisions taken, after en rises cal at edge %0d, caldone at edge %0d, code %0d (expected %0d)",
+                       step_name(), idle, captures, cal_edge, caldone_edge, trim, expected_code());
+    report("enable_low_at_release", idle && captures == 0 && caldone_edge != 0 && caldone_edge <= 80
            && votes == 42 && trim == expected_code(), detail);
   endtask
 
@@ -284,7 +348,7 @@ module khuta_cal_tb;
     bit         held;
     bit         restarted;
     string      detail;
-    setup_comparator(-6.2, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_STRONG_V, -6.2);
     awake_off = 1'b1;
     calen = 1'b1;
     en    = 1'b1;
@@ -304,8 +368,8 @@ module khuta_cal_tb;
     cycles(3);
     restarted = trim == 6'd32 && !cal && !caldone;
     watch(100);
-    detail = $sformatf("held at code %0d for 30 cycles %0b, restarted from 32 %0b, caldone at edge %0d after en rises, code %0d (expected %0d)",
-                       held_code, held, restarted, caldone_edge + 3, trim, expected_code());
+    detail = $sformatf("%s, held at code %0d for 30 cycles %0b, restarted from 32 %0b, caldone at edge %0d after en rises, code %0d (expected %0d)",
+                       step_name(), held_code, held, restarted, caldone_edge + 3, trim, expected_code());
     report("enable_drop_mid_search", held && held_code != 6'd32 && restarted
            && caldone_edge != 0 && caldone_edge + 3 <= 80 && votes == 42 && trim == expected_code(), detail);
   endtask
@@ -315,7 +379,7 @@ module khuta_cal_tb;
     logic [5:0] first_expected;
     bit         cleared;
     string      detail;
-    setup_comparator(7.3, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_WEAK_V, 7.3);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
@@ -326,14 +390,14 @@ module khuta_cal_tb;
     #30;
     en = 1'b0;
     cycles(10);
-    setup_comparator(-2.4, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_WEAK_V, -2.4);
     #30;
     en = 1'b1;
     cycles(3);
     cleared = !caldone && trim == 6'd32;
     watch(100);
-    detail = $sformatf("first code %0d (expected %0d), cleared by en rising %0b, second code %0d (expected %0d) at edge %0d",
-                       first_code, first_expected, cleared, trim, expected_code(), caldone_edge + 3);
+    detail = $sformatf("%s, first code %0d (expected %0d), cleared by en rising %0b, second code %0d (expected %0d) at edge %0d",
+                       step_name(), first_code, first_expected, cleared, trim, expected_code(), caldone_edge + 3);
     report("retrim_on_enable", first_code == first_expected && cleared && caldone_edge != 0 && votes == 42
            && trim == expected_code(), detail);
   endtask
@@ -341,7 +405,7 @@ module khuta_cal_tb;
   task automatic case_calen_low();
     bit    quiet;
     string detail;
-    setup_comparator(-5.0, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_STRONG_V, -5.0);
     calen = 1'b0;
     en    = 1'b1;
     release_reset();
@@ -363,7 +427,7 @@ module khuta_cal_tb;
 
   task automatic case_calen_low_enable_low();
     string detail;
-    setup_comparator(0.0, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_WEAK_V, 0.0);
     calen = 1'b0;
     en    = 1'b0;
     release_reset();
@@ -376,7 +440,7 @@ module khuta_cal_tb;
     int    search_count;
     int    capture_count;
     string detail;
-    setup_comparator(1.7, 0.0, 0, 1'b0);
+    setup_comparator(TRIM_STEP_WEAK_V, 1.7);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
@@ -392,10 +456,10 @@ module khuta_cal_tb;
     report("clock_stops", caldone && search_count == 0 && capture_count == 0, detail);
   endtask
 
-  task automatic case_reset_mid_search();
+  task automatic case_reset_mid_search(real step);
     bit    cleared;
     string detail;
-    setup_comparator(-9.0, 0.0, 0, 1'b0);
+    setup_comparator(step, step * 1e3 * -14.3);
     calen = 1'b1;
     en    = 1'b1;
     release_reset();
@@ -407,18 +471,25 @@ module khuta_cal_tb;
     #29;
     rst_n = 1'b1;
     watch(100);
-    detail = $sformatf("cleared at once %0b, caldone at edge %0d, code %0d (expected %0d)",
-                       cleared, caldone_edge, trim, expected_code());
-    report("reset_mid_search", cleared && caldone_edge == 48 && trim == expected_code(), detail);
+    detail = $sformatf("%s, cleared at once %0b, caldone at edge %0d, code %0d (expected %0d)",
+                       step_name(), cleared, caldone_edge, trim, expected_code());
+    report({"reset_mid_search_", corner_name(step)}, cleared && caldone_edge == 48 && votes == 42
+           && trim == expected_code(), detail);
   endtask
 
   // SEQUENCE
   initial begin
     case_nominal();
-    case_sweep();
-    case_noise();
-    case_majority();
-    case_missing_done();
+    case_sweep(TRIM_STEP_STRONG_V);
+    case_sweep(TRIM_STEP_WEAK_V);
+    case_range_ends(TRIM_STEP_STRONG_V);
+    case_range_ends(TRIM_STEP_WEAK_V);
+    case_noise(TRIM_STEP_STRONG_V);
+    case_noise(TRIM_STEP_WEAK_V);
+    case_majority(TRIM_STEP_STRONG_V);
+    case_majority(TRIM_STEP_WEAK_V);
+    case_missing_done(TRIM_STEP_STRONG_V, 2);
+    case_missing_done(TRIM_STEP_WEAK_V, 3);
     case_dead_comparator();
     case_enable_low_at_release();
     case_enable_drop_mid_search();
@@ -426,7 +497,8 @@ module khuta_cal_tb;
     case_calen_low();
     case_calen_low_enable_low();
     case_clock_stops();
-    case_reset_mid_search();
+    case_reset_mid_search(TRIM_STEP_STRONG_V);
+    case_reset_mid_search(TRIM_STEP_WEAK_V);
 
     $display("failures = %0d", failed);
     $display("%0d passed, %0d failed", passed, failed);
