@@ -258,81 +258,11 @@ per fF on AN). The clock node's tracks were reordered so that AP and AN have equ
 neighbours that stay still during the integration, and the core bench offset is now
 within 0.01 mV at every corner.
 
-Sampling switch stress, first attempt
--------------------------------------
+.. include:: failures/switch_stress_1.rst
 
-A short bench of one bootstrapped switch, with a full-scale step between samples and
-the top plate pushed 0.5 V at the start of track as the DAC reset does, reproduced
-the converter's 2.18 V gate to drain at ff_hot and 2.05 V on the gate-sense NMOS at
-ss_cold. A staged boost was tried on that bench: the gate first rises to about
-0.89 VDD with the boost capacitor's bottom plate held at VSS, a slow device then lifts
-the bottom plate to the input, and at the end of track the bottom plate drops first,
-the boost device turns off next and the gate pull-down starts last. It brought the
-switch to 1.70 V and the sense device to 1.84 V, but the largest difference over every
-device of the block stayed at 2.05 V at ff_hot, GS fell 0.2 to 0.6 ns later, and the
-staging depends on an RC delay. It was not taken into the converter, because the whole
-converter had not been run with it at every corner. Both rows stayed pending.
+.. include:: failures/switch_stress_2.rst
 
-Sampling switch stress, second attempt
---------------------------------------
-
-A bench of both switches (the bootstrap bench), with full-scale steps, top plates that
-start at ground as at power-up and the DAC reset's push, showed that the convert bench's
-2.20 V came from the first track after power-up, and that devices no row covered were
-over the limit too: XM7 and XM8 reached 2.39 V at ff_hot because the bottom plate BB
-dipped 0.4 V below ground at the start of track, and the pull-down cascode XM9 2.20 V
-at ss_cold. The staged boost now holds BB at ground with a wide device on a delayed
-copy of ONB, lifts it through a narrow XM5, pulls the gate down through a three-device
-stack under the boosted plate, and holds GS at VDD during track. The switch's gate to
-drain is 1.66 V and the sense device's drain to source 1.15 V at the worst corner. The
-START inverters of the timing block still see 2.10 V at ff_hot, as before, so the
-bootstrap_stress row stays pending (the third attempt below found the cause).
-
-Several steps on the way failed:
-
-- Releasing BB on a NAND of ON and the sensed gate never released it at ss_cold,
-  because GS only reached VDD - Vt, near the gate's threshold.
-- A device from BB to VIN gated by ON lifted BB before the boost had reached the gate
-  and put 2.08 V on XM1, XM3 and XM9A.
-- 300 fF on BB slowed its fall at the end of track, so the boosted plate stayed high
-  while the gate fell (up to 2.35 V). It is now 75 fF with a 4 um XM2.
-- A PMOS pulling P low during track fought XM8B and drew current from the input through
-  XM5, a tracking error of 2 to 7 mV.
-- A long-channel delay inverter and a NAND driving XM2 had their own nodes kicked up to
-  0.7 V beyond the rails, and were replaced by a minimum inverter with a 34 fF load.
-- XM5 at 0.42/1 left 2.7 mV of settling error 10 ns into track at ss_cold, so it is
-  0.42/0.5.
-
-Sampling switch stress, third attempt
--------------------------------------
-
-The bootstrap bench now takes the track control from the timing block itself, and a
-post script reads every device of both switches and of the START inverters from the
-simulated netlist. It showed that the 2.10 V at ff_hot is not GS above VDD but the
-START inverter's output: the sensed gate switches in about 60 ps, the inverter's PMOS
-is long and weak for its low threshold, and the charge through the gate-drain
-capacitances pushes the output 120 mV above VDD at the start of track and 90 mV below
-VSS at its end. About 40 kohm of poly resistor into each inverter and 10 fF on its
-output held that to 47 mV, and the bench figure fell from 2.10 to 2.03 V. It also
-made START and TRK 0.7 ns (ff_hot) to 1.45 ns (ss_cold) later. The input-tracking
-units then stayed on the input 3.2 ns after the clock edge, followed the settle
-bench's input step at 2 ns, and had not returned to VREF at the MSB edge:
-msb_excess_lsb read 2.66 LSB at ss_cold against 0.25. A 5 fF output capacitor alone
-still cost 0.67 ns at ss_cold, and a resistor alone up to 80 kohm left the output
-80 mV over VDD, since the weak PMOS cannot hold it even against a slow edge. Neither
-went in; the timing block is unchanged.
-
-Analysis: at ff_hot the row's limit equals the supply, 1.98 V. Every device between
-the rails sees the full supply in steady state (the boost capacitor reads 1.9801 V),
-and every logic node of the switch that switches within a few hundred picoseconds is
-pushed 20 to 50 mV past a rail for under 100 ps (ONB, the hold delay, the pull-down
-stack: 2.00 to 2.03 V on the bench). So the row can only be met if no node ever
-passes a rail, which these gates do not meet at these edge rates, and the START
-inverters cannot be slowed without delaying TRK. The row stays printed as unmet with
-its best figure, 2.10 V at ff_hot (1.93 V tt, 1.76 V ss_cold, bootstrap bench on the
-current design). The differences that the boost itself sets hold with margin: the
-switch's gate to drain 1.66 V and the sense device's drain to source 1.02 V (bench,
-ff_hot).
+.. include:: failures/switch_stress_3.rst
 
 Core bench read a decision from the first period
 ------------------------------------------------
