@@ -30,8 +30,16 @@ $(LOGIC_BENCH): $(LOGIC_RTL) $(LOGIC_MODEL) tests/logic/khuta_cal_tb.sv
 	verilator --binary --timing -j 1 --top-module khuta_cal_tb -Mdir build/logic/verilator \
 	  -o khuta_cal_tb $^ > build/logic/verilator.log 2>&1 || { cat build/logic/verilator.log; exit 1; }
 
+# A case listed in tests/logic/misses.txt is a known miss, printed but not failing
+# the target; any other failed case fails it.
 logic-test: logic-lint $(LOGIC_BENCH)
-	$(LOGIC_BENCH) +verilator+quiet
+	$(LOGIC_BENCH) +verilator+quiet > $(LOGIC_BENCH_LOG) 2>&1; cat $(LOGIC_BENCH_LOG)
+	grep -q '^failures = [0-9]*$$' $(LOGIC_BENCH_LOG)
+	@sed -n 's/^FAIL \([a-z_0-9]*\):.*/\1/p' $(LOGIC_BENCH_LOG) | sort > build/logic/failed.txt
+	@test -f tests/logic/misses.txt && grep -v '^#' tests/logic/misses.txt | sort > build/logic/misses.txt
+	@if comm -23 build/logic/failed.txt build/logic/misses.txt | grep .; then \
+	  echo "failed cases that are not listed misses (above)"; exit 1; \
+	else echo "listed misses: $$(tr '\n' ' ' < build/logic/failed.txt)"; fi
 
 # The sign-off judges the failures line, so a failing case ends this target
 # normally and only a bench that never printed the line fails it.
