@@ -24,7 +24,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # The drawn core and the converter share no run, so the core runs beside the converter.
-check: rtl layout test logic-test logic-reset
+check: rtl layout model test logic-test logic-reset
 	@mkdir -p build
 	( $(SIGNOFF) run $(CORE_CONFIG) > build/core-signoff.log 2>&1; echo $$? > build/core-signoff.status ) & \
 	$(SIGNOFF) run $(CONFIG); status=$$?; wait; \
