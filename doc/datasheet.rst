@@ -213,7 +213,51 @@ The drawn core from the core sign-off (`CELL.area_um2`):
      - 1379
 
 The DAC arrays, drivers, bootstrap switches, bit cells and the VREF decoupling are not
-drawn, and the whole macro's area has not been estimated yet.
+drawn. We estimate the macro block by block from the schematic netlists:
+
+- Transistor blocks take their device area (W times L plus 0.58 um of source and
+  drain) times 10, the ratio of cell area to device area of the drawn core (3,856 um2
+  against 379 um2; 6.7 for the comparator, 10.5 for the trim bank, 13.9 for the clock
+  node).
+- Each MIM unit takes its plate plus 1.2 um of spacing, and the arrays 30% more for the
+  bottom-plate routing and a dummy ring.
+- The VREF decoupling is one MOS capacitor whose gate and diffusion area (65,200 um2)
+  takes 10% more for its wells and contacts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Basis
+     - Area (um2)
+   * - Drawn core (comparator, trim bank, clock node)
+     - sign-off
+     - 3,856
+   * - DAC arrays, two of 512 units
+     - 7,465 of MIM units
+     - 9,700
+   * - DAC drivers and input-tracking drivers
+     - 773 of devices
+     - 7,700
+   * - Bit cells, timing block and the rest of the sequencer
+     - 670 of devices
+     - 6,700
+   * - Bootstrapped switches
+     - 114 of devices, 251 of MIM
+     - 1,400
+   * - Calibration switches, tracking switches, buffers
+     - 45 of devices
+     - 450
+   * - VREF decoupling, 500 pF
+     - 65,200 of MOS capacitor
+     - 71,700
+   * - Macro
+     -
+     - about 101,500 (0.10 mm2)
+
+The decoupling is 70% of the macro. It could sit under the MIM arrays, which would
+bring the macro to about 0.09 mm2, but that has not been drawn or checked. The
+estimate leaves out the pin ring and supply straps.
 
 .. image:: core_layout.png
 
@@ -223,4 +267,3 @@ Not characterised yet
 - SNDR: the real-number model is not built yet.
 - Trim drift with temperature: the trim is set at one temperature and its strength
   scales with the input pair's overdrive; the drift has not been run.
-- The whole macro's area.
