@@ -213,7 +213,9 @@ The drawn core from the core sign-off (`CELL.area_um2`):
      - 1379
 
 The DAC arrays, drivers, bootstrap switches, bit cells and the VREF decoupling are not
-drawn. We estimate the macro block by block from the schematic netlists:
+drawn. We estimate the macro block by block from the converter's netlist as the
+sign-off writes it for the model bench (commit fb6b967, device and MIM areas printed
+by ``python3 -m khuta.area``):
 
 - Transistor blocks take their device area (W times L plus 0.58 um of source and
   drain) times 10, the ratio of cell area to device area of the drawn core (3,856 um2
