@@ -226,3 +226,27 @@ it. A figure named here is printed by the bench before the dot.
        is over the 1.5 ns budget on the drawn core, inside the 3 ns row. The
        first-stage reset at ss_cold went from 0.42 to 0.59 ns.
      - ``comparator.decision_ns`` at ss_cold and the convert bench's timing margin
+   * - P5
+     - A DAC weight taken from the bare array misses the 3 to 3.8% top-plate
+       parasitic, so the model's gain would be 0.949 against 0.979 on the
+       transistors, and its reach overstated.
+     - serious
+     - The model bench measures every step on the DAC with its real top-plate load
+       (comparator and trim bank, calibration switches, tracking units, switches held
+       off), and the sampling gain with the tracking units' return. Nothing is fitted
+       to the transistor codes.
+     - ``model.agreement_lsb`` at every corner
+   * - P6
+     - Solver settings in the sign-off's spice section reach every header, and KLU
+       breaks .noise.
+     - serious
+     - The solver options stay inside the transient decks (convert and the model
+       bench's converter run). The .noise decks run on the default solver.
+     - the model bench's noise figures at every corner
+   * - P7
+     - The sign-off's default run limit of 30 minutes would stop a model bench of 20
+       quiet minutes in CI.
+     - moderate
+     - The model bench's limit is set from its measured thread-time, at least 2.2
+       times its time on a quiet machine.
+     - the model bench's ``minutes`` in the converter's configuration
