@@ -168,5 +168,14 @@ while k >= 0
   let k = k - 1
 end
 print step_error_lsb
+
+* TOP-PLATE READINGS FOR THE MODEL BENCH
+set numdgt=12
+let slot = 0
+while slot < 24
+  let top_$&slot = tops[slot]
+  print top_$&slot
+  let slot = slot + 1
+end
 .endc
 .end

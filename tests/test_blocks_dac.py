@@ -134,6 +134,10 @@ def test_missing_inputs(tmp_path, capsys):
     assert "does not exist" in capsys.readouterr().err
 
 
-def test_template_has_tokens():
-    text = dac.TEMPLATE.read_text()
-    assert "@HEADER@" in text and "@NETLIST@" in text
+def test_deck_includes_header_and_netlist_after_its_title(tmp_path):
+    dac.write_deck(tmp_path / "run.sp", tmp_path / "h.spice", tmp_path / "n.spice")
+    lines = (tmp_path / "run.sp").read_text().splitlines()
+    assert lines[0].startswith("KHUTA DAC testbench")
+    assert lines[1] == f'.include "{tmp_path / "h.spice"}"'
+    assert lines[2] == f'.include "{tmp_path / "n.spice"}"'
+    assert "print top_$&slot" in [line.strip() for line in lines]

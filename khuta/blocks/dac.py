@@ -7,7 +7,7 @@ from pathlib import Path
 
 NAME = "dac"
 ROOT = Path(__file__).resolve().parents[2]
-TEMPLATE = ROOT / "benches" / "model" / "dac.sp"
+DECK = ROOT / "benches" / "dac.sp"
 
 CAPACITORS = 9  # C8 to C0
 SLOTS = 24
@@ -26,13 +26,10 @@ class MeasureError(Exception):
 
 # DECK
 def write_deck(path, header, netlist):
-    text = TEMPLATE.read_text()
-    for token in ("@HEADER@", "@NETLIST@"):
-        if token not in text:
-            raise MeasureError(f"{TEMPLATE} has no {token} to substitute")
-    text = text.replace("@HEADER@", str(Path(header).resolve()))
-    text = text.replace("@NETLIST@", str(Path(netlist).resolve()))
-    path.write_text(text)
+    """The sign-off's DAC deck with the corner's header and netlist included after its title."""
+    title, _, body = DECK.read_text().partition("\n")
+    includes = f'.include "{Path(header).resolve()}"\n.include "{Path(netlist).resolve()}"\n'
+    path.write_text(f"{title}\n{includes}{body}")
 
 
 def mismatch_header(text, seed):
