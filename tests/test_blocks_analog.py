@@ -1,0 +1,135 @@
+import math
+
+import numpy
+import pytest
+
+from khuta.blocks import analog
+from khuta.blocks.analog import MeasureError
+
+BOLTZMANN = 1.380649e-23
+
+
+def threshold_log(thresholds):
+    lines = ["Circuit: khuta model bench", "threshold 0 junk"]
+    lines += [f"threshold {code} {value:.9g} 5.85938E-06" for code, value in enumerate(thresholds)]
+    return "\n".join(lines) + "\n"
+
+
+def ramp():
+    return [2.0e-3 + 0.3e-3 * (code - 32) for code in range(64)]
+
+
+# THRESHOLD AND TRIM
+
+def test_trim_is_relative_to_mid_code():
+    parameters = analog.trim_parameters(analog.read_thresholds(threshold_log(ramp())))
+    assert parameters["offset_v"] == pytest.approx(2.0e-3)
+    assert parameters["trim_v_32"] == 0
+    assert parameters["trim_v_00"] == pytest.approx(-9.6e-3)
+    assert parameters["trim_v_63"] == pytest.approx(9.3e-3)
+    assert len(parameters) == 65
+
+
+def test_missing_code_is_an_error():
+    log = threshold_log(ramp()).replace("threshold 17 ", "threshold 1x ")
+    with pytest.raises(MeasureError, match="17"):
+        analog.read_thresholds(log)
+
+
+def test_jump_between_codes_is_an_error():
+    thresholds = ramp()
+    thresholds[40] += 0.02
+    with pytest.raises(MeasureError, match="code 39 to 40"):
+        analog.trim_parameters(thresholds)
+
+
+# NOISE
+
+def test_power_law_integral_is_exact():
+    frequency = numpy.logspace(3, 9, 121)
+    white = numpy.full_like(frequency, 1e-8)
+    assert analog.integrated_power(frequency, white) == pytest.approx(1e-16 * (1e9 - 1e3), rel=1e-9)
+    flicker = 1e-6 / numpy.sqrt(frequency)
+    assert analog.integrated_power(frequency, flicker) == pytest.approx(1e-12 * math.log(1e6), rel=1e-9)
+
+
+def test_sampled_noise_of_an_rc_is_kt_over_c():
+    resistance, capacitance, temperature = 300.0, 3.5e-12, 300.0
+    frequency = numpy.logspace(0, 12, 241)
+    pole = 1 / (2 * math.pi * resistance * capacitance)
+    density = numpy.sqrt(4 * BOLTZMANN * temperature * resistance / (1 + (frequency / pole) ** 2))
+    expected = math.sqrt(BOLTZMANN * temperature / capacitance)
+    assert analog.sampled_noise(frequency, density) == pytest.approx(expected, rel=2e-3)
+
+
+def test_comparator_noise_over_a_single_pole():
+    frequency = numpy.logspace(3, 11, 161)
+    gain, pole, floor = 130.0, 40e6, 5e-9
+    response = gain / numpy.sqrt(1 + (frequency / pole) ** 2)
+    input_density = numpy.full_like(frequency, floor)
+    noise = analog.comparator_noise(frequency, response * input_density, input_density)
+    assert noise == pytest.approx(floor * math.sqrt(math.pi / 2 * pole), rel=1e-3)
+
+
+def test_comparator_sweep_must_pass_the_pole():
+    frequency = numpy.logspace(3, 7, 81)
+    input_density = numpy.full_like(frequency, 5e-9)
+    response = 130 / numpy.sqrt(1 + (frequency / 40e6) ** 2)
+    with pytest.raises(MeasureError, match="rolls off"):
+        analog.comparator_noise(frequency, response * input_density, input_density)
+
+
+def test_noise_table_needs_its_columns(tmp_path):
+    path = tmp_path / "noise.dat"
+    path.write_text(" 1.0e3  2.0e-5\n 1.1e3  1.9e-5\n")
+    with pytest.raises(MeasureError, match="columns"):
+        analog.read_columns(path, 2)
+
+
+# SAMPLING DISTORTION
+
+def sampled(hd2, hd3, gain=0.98, delay=-0.3e-9, offset=1e-6):
+    phases = analog.sample_phases()
+    frequency = analog.SINE_CYCLES / analog.SINE_SAMPLES / analog.PERIOD_S
+    vin = numpy.sin(phases + 2 * math.pi * frequency * delay)
+    return gain * (vin + hd2 * vin ** 2 + hd3 * vin ** 3) + offset, phases
+
+
+def test_distortion_is_recovered_with_a_delay():
+    held, phases = sampled(3e-4, -2e-4)
+    result = analog.distortion(held, phases)
+    assert result["hd2"] == pytest.approx(3e-4, rel=1e-6)
+    assert result["hd3"] == pytest.approx(-2e-4, rel=1e-6)
+
+
+def test_linear_samples_give_no_distortion():
+    held, phases = sampled(0, 0)
+    result = analog.distortion(held, phases)
+    assert abs(result["hd2"]) < 1e-12
+    assert abs(result["hd3"]) < 1e-12
+
+
+def test_samples_off_the_cubic_are_an_error():
+    held, phases = sampled(0, 0)
+    held[5] += 0.02
+    with pytest.raises(MeasureError, match="cubic"):
+        analog.distortion(held, phases)
+
+
+def test_sample_count_is_checked():
+    log = "\n".join(f"sample_held = {0.1 * index:.6e}" for index in range(analog.WARMUP + 31))
+    with pytest.raises(MeasureError, match="held samples"):
+        analog.read_samples(log)
+    log += "\nsample_held = 1.0e-01\n"
+    assert len(analog.read_samples(log)) == analog.SINE_SAMPLES
+
+
+# DECKS
+
+def test_templates_take_both_paths(tmp_path):
+    for template in ["analog_threshold.sp", "analog_noise.sp", "analog_ktc.sp", "analog_sampling.sp"]:
+        text = analog.deck_text(template, tmp_path / "header.spice", tmp_path / "netlist.spice")
+        assert f".include {tmp_path / 'header.spice'}" in text
+        assert f".include {tmp_path / 'netlist.spice'}" in text
+        assert "set num_threads=1" in text
+        assert "klu" not in text.lower()
