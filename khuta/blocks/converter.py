@@ -134,8 +134,8 @@ def timing(waveform, start_cycle, vdd, count=LEVELS):
         periods.append(numpy.diff(numpy.append(edges, done[-1])))
         deadlines.append(rise - fall)
 
-    # The low phase is rounded to 1 ps, because its two interpolated CLK edges can put it
-    # a few fs past the nominal 75 ns, which the model refuses.
+    # The low phase is rounded to 1 ps, because its two interpolated CLK edges put it
+    # some tens of fs past the nominal 75 ns, which the model refuses.
     worst = numpy.max(periods, axis=0) * 1e9
     parameters = {"start_ns": float(max(starts)) * 1e9}
     for position, period in enumerate(worst):
