@@ -316,3 +316,43 @@ supply never reaches, so at ss_cold and at the low-supply crossings every run we
 to the full 8.5 us and took nearly twice as long. The measurement was not affected,
 since the post script reads CALDONE at half the supply. The stop threshold is now
 1.3 V, below the lowest supply.
+
+Search two codes off with noise at the weakest trim step
+--------------------------------------------------------
+
+Around the model's comparator, the search bench's noise case at the weakest trim step
+(0.34 mV a code, ss_cold) with 0.4 mV rms of comparator noise ended two codes from the
+ideal at one of its 20 offsets (code 58 for 56 at -8.5 mV). The noise is 1.2 trim
+steps there, and seven votes a bit cannot hold the result within one code. The 0.4 mV
+is the bench's own figure. The model bench's .noise estimate is far lower (60 to 72 uV),
+but that estimate is known to be low (see the pending list). The case stays in as a
+listed miss, and the logic_bench row stays open. More votes or one redundant bit
+would mend it. Neither was tried.
+
+Converter on the schematic core misses its linearity at ss_cold
+---------------------------------------------------------------
+
+The model bench's converter run (CALEN low) is given the schematic core by the
+sign-off. Without the clock node's wiring capacitance its bit periods are 2.2 to
+2.4 ns at tt and 3.3 to 3.7 ns at ss_cold, against 3.5 to 4.5 ns on the drawn core.
+At ss_cold it reaches 1.72 LSB of integral code error, with code 255 on the C7
+carry, and the residue still owed at the MSB edge is 0.51 LSB at tt. The convert
+bench on the drawn core holds 0.58 LSB there. So the DAC's settling margin depends on
+the drawn clock node's load, and a faster core would lose it. This was found late and
+is not mended. It also sets the model's agreement at ss_cold (2 LSB), since the
+model carries static steps.
+
+kT/C deck at a wrong operating point
+------------------------------------
+
+The boost capacitor is open at DC, so an operating point with ON high left the switch
+gates near VDD, almost off at ss_cold, and the first kT/C figure read 24.6 uV. The deck
+now runs a short transient to read the boosted gate level in track, then holds the
+gates there through a large inductor for the operating point of the .noise run.
+
+Verilator stopped on the model's parameter lookup
+-------------------------------------------------
+
+Verilator 5.046 stopped with an internal error when an associative array was indexed
+by a formatted string inside an unrolled loop. The model reads its parameters through
+a function instead, and is built with ``--no-sched-zero-delay``.
