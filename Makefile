@@ -7,7 +7,7 @@ CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cap_low ff_cap_high
 CROSSING_BENCHES := comparator trim settle calibrate bootstrap
 MISMATCH_SEEDS := 3
 
-.PHONY: all convert check test signoff lock clean crossings mismatch
+.PHONY: all convert check test signoff lock clean crossings mismatch plots
 
 all: rtl
 
@@ -54,6 +54,10 @@ crossing-core:
 mismatch: rtl layout
 	@mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples $(MISMATCH_SEEDS) 2>&1 | tee build/mismatch/convert.log
+
+# Datasheet plots from the last sign-off run of the converter
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plot_results.py build/signoff/khuta
 
 lock:
 	$(SIGNOFF) lock

@@ -111,6 +111,7 @@ Other targets, outside CI:
 | `make layout-png` | Redraws `doc/core_layout.png` from the GDS |
 | `make crossings` | Each block's shortest bench at the supply, temperature and passive crossings of `crossings/corners.toml` |
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
+| `make plots` | Redraws the datasheet's plots (`doc/inl.png`, `doc/spectrum.png`, `doc/trim.png`) from the last sign-off run of the converter; needs matplotlib |
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
@@ -140,16 +141,17 @@ verdict is then `SIGNOFF OPEN`.
 ngspice 45 (with d_cosim and `vlnggen`), Verilator, Icarus Verilog, Yosys,
 OpenROAD-flow-scripts in `$FLOW_HOME`, KLayout with its Python module in
 `$PYTHON_EXE`, Magic and Netgen (used by the sign-off for DRC and LVS), the sky130A
-kit in `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
+kit in `$PDK_ROOT`, Python 3 with numpy and pytest (matplotlib for `make plots` only), and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | One block a file, hand-written SPICE subcircuits |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches, and under `benches/model/` the model bench's block runs |
 | `rtl/` | Start-up search (SystemVerilog) and its d_cosim wrapper |
-| `khuta/` | Measurement scripts run after the benches |
+| `model/` | Real-number model of the converter and its testbench (SystemVerilog) |
+| `khuta/` | Measurement scripts run after the benches, the model bench and its block runs (`khuta/blocks/`) |
 | `tests/` | pytest tests, the search's own benches, planted faults |
 | `flow/` | OpenROAD flow set-up for the search |
 | `layout/` | The core layout script |
