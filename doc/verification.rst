@@ -247,3 +247,92 @@ Every corner agrees within 1 LSB, so the convert deck now carries both settings.
 As before, the only moves follow a trim code that sits on a code boundary. The two
 sets ran side by side with other simulations at different priorities, so their run
 times (50 to 60 minutes each) do not measure the speed-up.
+
+Model bench
+-----------
+
+The model bench (``python3 -m khuta.model_bench``) ran once at each sign-off corner
+inside the CI run of commit 8a400ea, whose configuration listed the converter as a
+cell for it. The sign-off gives such a command the schematic of its cell, so the
+comparator, trim bank and clock node were schematics here, not the drawn core. The
+same listing took the drawn core away from the deck benches of that run (the settle
+bench's DAC residue read 0.37 to 0.67 LSB), so the bench was taken out of the
+sign-off again in commit 6138645 and these figures are the only ones. Each corner
+took about 10 minutes of wall time, with the converter run beside the block runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, schematic core)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Model against transistors, 32 levels (LSB, at most 1)
+     - 1
+     - **2**
+     - 1
+   * - Model SNDR, 4,096 samples at 4.98 MHz, 2 Vpp (dB, at least 54)
+     - 61.3
+     - 61.3
+     - 61.2
+   * - Model SFDR (dB)
+     - 82.9
+     - 82.6
+     - 82.8
+   * - Model ENOB (bits)
+     - 9.90
+     - 9.89
+     - 9.88
+   * - Walden figure of merit (fJ a step)
+     - 30.4
+     - 24.5
+     - 41.0
+   * - Model integral code error at the 32 levels (LSB)
+     - 0.49
+     - 0.46
+     - 0.47
+   * - Sampling gain with the tracking units' return
+     - 0.9395
+     - 0.9391
+     - 0.9400
+   * - Step of C8 at the top plates (V)
+     - 0.4845
+     - 0.4874
+     - 0.4805
+   * - Comparator noise, .noise over its output pole (uV rms)
+     - 66.7
+     - 59.9
+     - 72.4
+   * - kT/C noise of the sample, differential (uV rms)
+     - 51.2
+     - 40.4
+     - 62.8
+   * - Sampling distortion hd3 (1/V2)
+     - 5.1e-5
+     - 1.4e-4
+     - 2.1e-5
+   * - Trim threshold at codes 0 and 63 (mV)
+     - -18.7, 18.7
+     - -13.0, 12.9
+     - -22.4, 22.4
+   * - First decision after CLK falls (ns)
+     - 1.29
+     - 1.93
+     - 0.99
+   * - Longest bit period (ns)
+     - 2.39
+     - 3.70
+     - 1.91
+   * - Converter power with CALEN low (uW)
+     - 289
+     - 232
+     - 387
+
+The noise in the model is a seeded draw sized from .noise, so SNDR is an estimate,
+since ngspice has no periodic noise analysis. The comparator's figure integrates its
+first stage over the output pole and is known to be low. With 200 uV instead, the
+model gives 60.8 dB at tt. The transistor converter with CALEN low reaches 1.72 LSB
+of integral code error at ss_cold on the schematic core, with bit periods well below
+the drawn core's 3.5 to 4.5 ns, and that sets the 2 LSB of agreement there. The
+planted C7 half-short (one unit too few in a half of C7) was not run through the
+model, so its effect on the model's SNDR is not recorded.
