@@ -83,10 +83,10 @@ Operation
 Performance
 -----------
 
-Figures from the CI run of commit 426c4c3 (`signoff run` of the converter and of the
-drawn core). The comparator, trim bank and clock node are simulated from their
-extracted layout, with capacitance only, and every other block from its schematic.
-No figure comes from a model.
+Figures from the CI run of commit CICOMMIT (`signoff run` of the converter and of the
+drawn core), all from transistors. The comparator, trim bank and clock node are
+simulated from their extracted layout, with capacitance only (marked extracted), and
+every other block from its schematic. The model's figures follow in their own table.
 
 .. list-table::
    :header-rows: 1
@@ -195,6 +195,62 @@ drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (CKC rising edges in
 convert run at tt of the same CI run). That stretch row was met
 on the schematic of the first cut.
 
+D[9:0] is valid from DONE rising until the bit cells clear at the next CLK rising
+edge, at least the timing margin above (16.6 ns at ss_cold).
+
+.. image:: inl.png
+
+Model
+-----
+
+The real-number model (``model/khuta_model.sv``) takes its parameters from block runs
+at each corner: the DAC's steps with their real top-plate load and the sampling gain,
+the comparator's threshold at each trim code, its noise and the sample's kT/C noise
+from .noise, the sampling distortion from a transient of the switches, and the bit
+periods, VREF error and power from a converter run with CALEN low. The model bench is
+not in the sign-off yet, because the sign-off gives its command the schematic core
+(see Verification outside CI, Model bench). Its one run, on the schematic core, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter (model, schematic core, CI run of commit 8a400ea)
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - SNDR, 2 Vpp at 4.98 MHz (dB)
+     - 61.3
+     - 61.3
+     - 61.2
+     - at least 54
+   * - SFDR (dB)
+     - 82.9
+     - 82.6
+     - 82.8
+     - -
+   * - ENOB (bits)
+     - 9.90
+     - 9.89
+     - 9.88
+     - -
+   * - Walden figure of merit (fJ a step)
+     - 30.4
+     - 24.5
+     - 41.0
+     - -
+   * - Model code against transistors, 32 levels (LSB)
+     - 1
+     - 2
+     - 1
+     - at most 1 (missed at ss_cold)
+
+Its noise is a seeded draw sized from .noise, so SNDR is an estimate. The
+comparator's share is known to be low (67 uV at tt). A hand estimate over its 0.5 ns
+integration window is about 200 uV, with which the model gives 60.8 dB at tt.
+
+.. image:: spectrum.png
+
 Area
 ----
 
@@ -263,9 +319,19 @@ estimate leaves out the pin ring and supply straps.
 
 .. image:: core_layout.png
 
+Trim
+----
+
+The comparator threshold against trim code at each corner (trim bench, extracted
+core):
+
+.. image:: trim.png
+
 Not characterised yet
 ---------------------
 
-- SNDR: the real-number model is not built yet.
+- SNDR and the model's agreement on the drawn core: the model bench has run once, on
+  the schematic core.
+- Power by block: not run.
 - Trim drift with temperature: the trim is set at one temperature and its strength
   scales with the input pair's overdrive; the drift has not been run.
