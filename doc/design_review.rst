@@ -235,7 +235,8 @@ it. A figure named here is printed by the bench before the dot.
        (comparator and trim bank, calibration switches, tracking units, switches held
        off), and the sampling gain with the tracking units' return. Nothing is fitted
        to the transistor codes.
-     - ``model.agreement_lsb`` at every corner
+     - ``model.agreement_lsb`` at every corner, from the model bench's one run (the
+       bench is not in the sign-off yet, see Verification outside CI)
    * - P6
      - Solver settings in the sign-off's spice section reach every header, and KLU
        breaks .noise.
@@ -247,6 +248,7 @@ it. A figure named here is printed by the bench before the dot.
      - The sign-off's default run limit of 30 minutes would stop a model bench of 20
        quiet minutes in CI.
      - moderate
-     - The model bench's limit is set from its measured thread-time, at least 2.2
-       times its time on a quiet machine.
-     - the model bench's ``minutes`` in the converter's configuration
+     - The model bench took about 10 minutes a corner in CI with its converter run
+       beside its block runs, so its limit was set to 40 minutes.
+     - the model bench's one run in CI (commit 8a400ea); the bench is not in the
+       sign-off yet
