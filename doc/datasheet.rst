@@ -83,7 +83,7 @@ Operation
 Performance
 -----------
 
-Figures from the CI run of commit CICOMMIT (`signoff run` of the converter and of the
+Figures from the CI run of commit 6138645 (`signoff run` of the converter and of the
 drawn core), all from transistors. The comparator, trim bank and clock node are
 simulated from their extracted layout, with capacitance only (marked extracted), and
 every other block from its schematic. The model's figures follow in their own table.
@@ -186,6 +186,11 @@ every other block from its schematic. The model's figures follow in their own ta
      - 1.76
      - 2.10
      - 1.98 (missed at ff_hot)
+   * - DAC step off its binary share of C8's step (LSB)
+     - 0.006
+     - 0.008
+     - 0.013
+     - at most 0.5
 
 The power rose from 227 uW on the schematic of the first cut to 412 uW at tt with the
 drawn core, the larger clock buffer, comparator and trim units, and the staged boost
@@ -199,6 +204,8 @@ D[9:0] is valid from DONE rising until the bit cells clear at the next CLK risin
 edge, at least the timing margin above (16.6 ns at ss_cold).
 
 .. image:: inl.png
+
+Integral code error over the 32 DC levels (convert bench, CI run of commit 6138645).
 
 Model
 -----
@@ -250,6 +257,8 @@ comparator's share is known to be low (67 uV at tt). A hand estimate over its 0.
 integration window is about 200 uV, with which the model gives 60.8 dB at tt.
 
 .. image:: spectrum.png
+
+The model's spectrum at tt (model bench, CI run of commit 8a400ea).
 
 Area
 ----
@@ -323,7 +332,7 @@ Trim
 ----
 
 The comparator threshold against trim code at each corner (trim bench, extracted
-core):
+core, CI run of commit 6138645):
 
 .. image:: trim.png
 

@@ -67,7 +67,7 @@ def plot_spectrum(run, output):
     codes = spectrum.read_codes(run / "spec" / "model" / "tt" / "sine_codes.txt")
     result = spectrum.spectrum(codes, CYCLES)
     power = result.power / result.power[result.signal_bin]
-    frequency = numpy.arange(power.size) * spectrum.SAMPLE_RATE_HZ / codes.size / 1e6
+    frequency = numpy.arange(power.size) * spectrum.SAMPLE_RATE_HZ / len(codes) / 1e6
     plt.figure(figsize=SIZE)
     plt.plot(frequency[1:], 10 * numpy.log10(numpy.maximum(power[1:], 1e-15)), linewidth=0.6)
     plt.xlabel("frequency (MHz)")
@@ -97,10 +97,12 @@ def plot_trim(run, output):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from a sign-off run's folder.")
     parser.add_argument("run", type=Path, help="the converter's sign-off folder, build/signoff/khuta")
+    parser.add_argument("--model-run", type=Path, default=None,
+                        help="a sign-off folder whose spec/model holds a model bench run (default: run)")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args(argv)
     plot_inl(arguments.run, arguments.out / "inl.png")
-    plot_spectrum(arguments.run, arguments.out / "spectrum.png")
+    plot_spectrum(arguments.model_run or arguments.run, arguments.out / "spectrum.png")
     plot_trim(arguments.run, arguments.out / "trim.png")
     return 0
 

@@ -24,15 +24,18 @@ comparator offset at every reset release.
 ## Results
 
 The tables below are the sign-off's own tables (spec/table.md) from the CI run of
-commit 426c4c3: `.ci/run` on a clean clone beside the shared lock, with an empty
+commit 6138645: `.ci/run` on a clean clone beside the shared lock, with an empty
 HOME. It ended in `SIGNOFF OPEN` for the converter, with every failing row listed in
-`signoff/pending` and both of its planted faults caught, and in `SIGNOFF PASS` for
-the drawn core, with its layout fault caught by LVS.
+`signoff/pending` and its three planted faults caught, and in `SIGNOFF PASS` for the
+drawn core, with its layout fault caught by LVS.
 
 The comparator, trim bank and clock node are simulated from their extracted layout in
 every bench that uses them. The sign-off writes "on the schematic" for a bench whose
 deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and timing
-block are not drawn). No figure comes from a model.
+block are not drawn). The model's rows (SNDR and agreement) are not measured in this
+run: the model bench is not in the sign-off yet, and its one run, on the schematic
+core, is recorded in Verification outside CI (61.2 to 61.3 dB SNDR, agreement 1, 2
+and 1 LSB at tt, ss_cold and ff_hot).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -49,7 +52,7 @@ block are not drawn). No figure comes from a model.
 | model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
 | 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
 | SNDR for a near-Nyquist full-scale sine (model) | at least 57 |  | dB |  |  |  | not measured (stretch) |
-| self-checking bench of the start-up search around the model | at most 0 |  | checks |  |  |  | not measured |
+| self-checking bench of the start-up search around the model | at most 0 | 1 | checks | tt | 1 | 1 | missed |
 | reset test in Icarus: no unknown output after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
 | routed with no violation in the stock OpenROAD flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
@@ -70,7 +73,8 @@ block are not drawn). No figure comes from a model.
 | differential input that maps to the last code, so that a 2 Vpp sine does not clip | at least 1.01 | 1.0148 | V | ff_hot | 1.0148 | 1.0324 | met on the schematic |
 | largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6514 | V | ff_hot | 1.4183 | 1.6514 | met on the schematic |
 | largest gate-to-drain difference of the sampling switches | at most 1.98 | 1.6655 | V | ff_hot | 1.4065 | 1.6655 | met on the schematic |
-| largest gate, drain and source difference over every device of the sampling switches and the START inverters | at most 1.98 | 2.0989 | V | ff_hot | 1.7586 | 2.0989 | missed on the schematic |
+| largest gate, drain and source difference over every device of the sampling switches and the START inverters | at most 1.98 | 2.1015 | V | ff_hot | 1.7635 | 2.1015 | missed on the schematic |
+| largest step of C7 to C0 off its binary share of the step of C8, in codes at the top plates | at most 0.5 | 0.012693 | LSB | ff_hot | 0.0080383 | 0.012693 | met on the schematic |
 | largest drain-to-source difference of the gate-sense devices | at most 1.98 | 1.1165 | V | ss_cold | 0.99349 | 1.1165 | met on the schematic |
 
 Drawn core (`signoff/core.toml`, kind analog):
@@ -79,13 +83,21 @@ Drawn core (`signoff/core.toml`, kind analog):
 |---|---|---|---|---|---|---|---|
 | comparator decision at 1 mV input, with its trim bank at mid code and the clock node loading it (extracted core) | at most 3 | 1.8205 | ns | ss_cold | 1.0893 | 1.8205 | met |
 
-The misses and the parts not built yet are listed in `signoff/pending`: the stress
-on the START inverters of the timing block at ff_hot (2.10 V against 1.98 V), the
-calibration search that did not start in two runs out of about 150 outside CI, and
-the model with everything that depends on it. The 20 MS/s stretch row, met on the
-schematic of the first cut, is missed on the drawn core, whose bit period at tt is 3.5
-to 4.5 ns (CKC rising edges in the convert run at tt of the same CI run). The runs outside CI (crossings, mismatch, solver settings) are recorded in
-Verification outside CI.
+The misses and the parts not built yet are listed in `signoff/pending`:
+- the stress on the START inverters of the timing block at ff_hot (2.10 V against
+  1.98 V), out of reach after three recorded attempts, since the limit equals the
+  supply there;
+- the model's SNDR and agreement rows, because the model bench is not in the sign-off
+  (it would get the schematic core), and its agreement of 2 LSB at ss_cold;
+- the search's bench around the model, whose noise case at the weakest trim step ends
+  two codes from the ideal (a listed miss);
+- the comparator noise in the model, which is known to be low, and the calibration
+  search that did not start in two runs out of about 150 outside CI.
+
+The 20 MS/s stretch row, met on the schematic of the first cut, is missed on the drawn
+core, whose bit period at tt is 3.5 to 4.5 ns (CKC rising edges in the convert run at
+tt of the same CI run). The runs outside CI (crossings, mismatch, solver settings, the
+model bench) are recorded in Verification outside CI.
 
 The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
 one KLayout script, `layout/khuta_core.py`, and passes DRC (KLayout and Magic) and
@@ -115,18 +127,19 @@ Other targets, outside CI:
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
-`make check`. On commit 426c4c3 it took 36 minutes of wall time on 8 cores and about
-210 thread-minutes of simulation, summed from the times of each run's deck and log.
-Five low-priority simulations of other records ran beside it during its first 11
-minutes and again during its last 6, so both figures are somewhat high. The core
-sign-off (about 5 minutes) runs beside the converter's. The thread-minutes of the
-converter's benches were: calibrate 97 (33 runs, the longest 5 minutes), convert 73 (4
-runs, the longest 21 minutes, the 20 MS/s run), comparator 8, trim 6, settle 5, the
-settle fault 5, the bootstrap bench 0.5 and the flow about 2, and the core bench 14.
-On a machine with 2 cores the run should take an estimated 95 to 110 minutes, close
-to CI's 120 (not run); the calibrate bench's 33 runs are the largest share. The
-convert deck uses KLU with `xtrtol=2`, compared with the default solver as recorded
-in Verification outside CI (Solver settings of the convert bench).
+`make check`. On commit 6138645 it took 32 minutes of wall time on 8 cores and about
+177 thread-minutes of simulation, summed from the times of each run's deck and log.
+One DAC block run of about 1 minute ran beside it. The core sign-off (about 5 minutes)
+runs beside the converter's. The thread-minutes of the converter's benches were:
+calibrate 80 (33 runs, the longest 4 minutes), convert 60 (4 runs, the longest 17
+minutes, the 20 MS/s run), comparator 7, trim 6, settle 5, the settle fault 4, the
+DAC bench and its fault 1.4, the bootstrap bench 0.7 and the flow about 2, and the
+core bench 12. On a machine with 2 cores the run should take an estimated 95 to 110
+minutes, close to CI's 120 (not run); the calibrate bench's 33 runs are the largest
+share. The model bench, when it runs in the sign-off, adds about 10 minutes of wall
+time a corner on 2 threads. The convert deck uses KLU with `xtrtol=2`, compared with
+the default solver as recorded in Verification outside CI (Solver settings of the
+convert bench).
 
 ## Sign-off
 
