@@ -187,7 +187,7 @@ every other block from its schematic. The model's figures follow in their own ta
      - 2.10
      - 1.98 (missed at ff_hot)
    * - DAC step off its binary share of C8's step (LSB)
-     - 0.006
+     - 0.008
      - 0.008
      - 0.013
      - at most 0.5
