@@ -13,7 +13,7 @@ from khuta.convert import CKC, CLOCK, DONE, LEVELS, conversion_windows, crossing
 from khuta.wrdata import Waveform, WaveformError, read_wrdata
 
 ROOT = Path(__file__).resolve().parents[2]
-TEMPLATE = ROOT / "benches" / "model" / "converter.sp"
+CONVERT_DECK = ROOT / "benches" / "convert.sp"
 DECK = "converter.sp"
 LOG = "converter.log"
 CODES_FILE = "transistor_codes.txt"
@@ -39,15 +39,45 @@ class MeasureError(Exception):
 
 # DECK AND RUN
 
-def write_deck(folder, header, netlist, template=TEMPLATE):
-    text = template.read_text()
-    for placeholder in ("$HEADER", "$NETLIST", "$ROOT"):
-        if placeholder not in text:
-            raise MeasureError(f"{template} holds no {placeholder}")
-    text = (text.replace("$HEADER", str(Path(header).resolve()))
-            .replace("$NETLIST", str(Path(netlist).resolve()))
-            .replace("$ROOT", str(ROOT)))
-    (folder / DECK).write_text(text)
+PLATES = ("+ v(xadc.bp8h) v(xadc.bp8t) v(xadc.bp8l) v(xadc.bp7h) v(xadc.bp7l) v(xadc.bp6h) v(xadc.bp6l)"
+          " v(xadc.bp5h) v(xadc.bp5l) v(xadc.bp4h) v(xadc.bp4l) v(xadc.bp3h) v(xadc.bp3l) v(xadc.bp2h)"
+          " v(xadc.bp2l) v(xadc.bp1h) v(xadc.bp1l) v(xadc.bp0)\n"
+          "+ v(xadc.bn8h) v(xadc.bn8t) v(xadc.bn8l) v(xadc.bn7h) v(xadc.bn7l) v(xadc.bn6h) v(xadc.bn6l)"
+          " v(xadc.bn5h) v(xadc.bn5l) v(xadc.bn4h) v(xadc.bn4l) v(xadc.bn3h) v(xadc.bn3l) v(xadc.bn2h)"
+          " v(xadc.bn2l) v(xadc.bn1h) v(xadc.bn1l) v(xadc.bn0)\n")
+
+
+def deck_edits(header, netlist):
+    """The convert deck's lines that this run changes, each with its replacement."""
+    return [
+        ("KHUTA convert testbench: power-up trim, then 32 DC levels across full scale\n"
+         ".include $ROOT/spice/khuta_sequencer.spice\n.include $ROOT/spice/khuta_adc.spice\n",
+         "KHUTA converter model bench: CALEN low, then the 32 DC levels of the convert testbench\n"
+         f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"),
+        (".param startcycle=52\n",
+         "* With CALEN low, CALDONE rises on the third CLK rising edge after reset release, so\n"
+         "* converting the first level at the fifth falling edge leaves a period to spare.\n"
+         ".param startcycle=5\n"),
+        ("VCALEN calens 0 {vdd}\n", "VCALEN calens 0 0\n"),
+        ("is present through the trim.", "is present through the reset."),
+        ("+ v(kvdd) v(kvref) v(ktper) v(kstart) v(xadc.ckc) v(xadc.xseq.start) v(xadc.cali)\n",
+         "+ v(kvdd) v(kvref) v(ktper) v(kstart) v(xadc.ckc) v(xadc.xseq.start) v(xadc.cali)\n" + PLATES),
+        ("wrdata clocks.dat v(clk) v(xadc.cali) v(xadc.xseq.start) v(xadc.ckc) v(done)\n",
+         "wrdata clocks.dat v(clk) v(xadc.cali) v(xadc.xseq.start) v(xadc.ckc) v(done)\n"
+         "wrdata plates.dat v(clk) v(inp) v(inn) v(vref) v(xadc.topp) v(xadc.topn) v(xadc.ckc) v(xadc.xseq.start)\n"
+         + PLATES),
+        ("print power_uw\n", "print power_uw\nprint vddv vrefv tper startcycle\n"),
+    ]
+
+
+def write_deck(folder, header, netlist, source=CONVERT_DECK):
+    """The convert deck with CALEN low, a short start, the corner's cells and more waveforms."""
+    text = source.read_text()
+    for old, new in deck_edits(header, netlist):
+        if text.count(old) != 1:
+            raise MeasureError(f"{source} no longer holds exactly one {old.splitlines()[0]!r}")
+        text = text.replace(old, new)
+    (folder / DECK).write_text(text.replace("$ROOT", str(ROOT)))
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
 
