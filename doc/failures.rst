@@ -356,3 +356,14 @@ Verilator stopped on the model's parameter lookup
 Verilator 5.046 stopped with an internal error when an associative array was indexed
 by a formatted string inside an unrolled loop. The model reads its parameters through
 a function instead, and is built with ``--no-sched-zero-delay``.
+
+Converter listed as a cell took the drawn core away
+---------------------------------------------------
+
+To give the model bench's command the whole converter, the converter and its
+sequencer were listed as cells. The sign-off then resolved every deck that
+instantiates the converter to its schematic, with the comparator, trim bank and clock
+node as schematics too, and the settle bench's DAC residue read 0.37 to 0.67 LSB
+against 0.25 (CI run of commit 8a400ea). The listing was taken out again in commit
+6138645, with the model bench, so the deck benches simulate the drawn core as before.
+The model bench stays outside the sign-off until it can be given the drawn core.
