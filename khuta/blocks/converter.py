@@ -47,14 +47,26 @@ PLATES = ("+ v(xadc.bp8h) v(xadc.bp8t) v(xadc.bp8l) v(xadc.bp7h) v(xadc.bp7l) v(
           " v(xadc.bn2l) v(xadc.bn1h) v(xadc.bn1l) v(xadc.bn0)\n")
 
 
-def deck_edits(header, netlist):
-    """The convert deck's lines that this run changes, each with its replacement."""
+def start_cycle_line(text):
+    """The convert deck's start-cycle line, whose value follows the length of the trim."""
+    lines = re.findall(r"^\.param startcycle=\d+\n", text, flags=re.MULTILINE)
+    if len(lines) != 1:
+        raise MeasureError(f"the convert deck holds {len(lines)} start-cycle lines, one is needed")
+    return lines[0]
+
+
+def deck_edits(header, netlist, source_text):
+    """The convert deck's lines that this run changes, each with its replacement.
+
+    The corner's netlist holds the leaf blocks, with the drawn ones extracted, so the
+    sequencer and the top level are included after it, as the convert deck does."""
     return [
         ("KHUTA convert testbench: power-up trim, then 32 DC levels across full scale\n"
          ".include $ROOT/spice/khuta_sequencer.spice\n.include $ROOT/spice/khuta_adc.spice\n",
          "KHUTA converter model bench: CALEN low, then the 32 DC levels of the convert testbench\n"
-         f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"),
-        (".param startcycle=52\n",
+         f".include {Path(header).resolve()}\n.include {Path(netlist).resolve()}\n"
+         ".include $ROOT/spice/khuta_sequencer.spice\n.include $ROOT/spice/khuta_adc.spice\n"),
+        (start_cycle_line(source_text),
          "* With CALEN low, CALDONE rises on the third CLK rising edge after reset release, so\n"
          "* converting the first level at the fifth falling edge leaves a period to spare.\n"
          ".param startcycle=5\n"),
@@ -73,7 +85,7 @@ def deck_edits(header, netlist):
 def write_deck(folder, header, netlist, source=CONVERT_DECK):
     """The convert deck with CALEN low, a short start, the corner's cells and more waveforms."""
     text = source.read_text()
-    for old, new in deck_edits(header, netlist):
+    for old, new in deck_edits(header, netlist, text):
         if text.count(old) != 1:
             raise MeasureError(f"{source} no longer holds exactly one {old.splitlines()[0]!r}")
         text = text.replace(old, new)
