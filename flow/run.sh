@@ -38,6 +38,29 @@ foreach corner {slow fast} {
     if {\$slack < \$worst} { set worst \$slack }
   }
 }
+# Flip-flop paths alone
+# Every path that ends at a data pin of an edge-triggered flip-flop. The capture gate
+# latch borrows time, so the worst slack over every path reads exactly zero and says
+# nothing of the flip-flops.
+set flops [all_registers -edge_triggered -data_pins]
+if {[llength \$flops] == 0} {
+  puts "no flip-flop data pins"
+  exit 1
+}
+set flop_worst 1e9
+foreach corner {slow fast} {
+  foreach check {max min} {
+    set ends [find_timing_paths -to \$flops -path_delay \$check -corner \$corner -group_path_count 1 -sort_by_slack]
+    if {[llength \$ends] == 0} {
+      puts "no flip-flop path at \$corner \$check"
+      exit 1
+    }
+    set slack [get_property [lindex \$ends 0] slack]
+    puts [format "%s %s flip-flop slack %.3f ns" \$corner \$check \$slack]
+    if {\$slack < \$flop_worst} { set flop_worst \$slack }
+  }
+}
+
 report_checks -path_delay min_max -corner slow -format end -group_path_count 2
 report_checks -path_delay min_max -corner fast -format end -group_path_count 2
 
@@ -46,6 +69,7 @@ foreach category [[ord::get_db_block] getMarkerCategories] {
   incr markers [\$category getMarkerCount]
 }
 puts [format "worst_slack_ns = %.3f" \$worst]
+puts [format "flop_slack_ns = %.3f" \$flop_worst]
 puts "markers = \$markers"
 EOF
 
@@ -56,6 +80,7 @@ if ! openroad -no_init -exit "$work/figures.tcl" > "$work/figures.log" 2>&1; the
 fi
 grep ' slack ' "$work/figures.log"
 grep '^worst_slack_ns = ' "$work/figures.log"
+grep '^flop_slack_ns = ' "$work/figures.log" || { echo "no flip-flop slack in $work/figures.log"; exit 1; }
 
 test -f "$reports/5_route_drc.rpt" || { echo "no routing DRC report"; exit 1; }
 markers=$(sed -n 's/^markers = //p' "$work/figures.log")
