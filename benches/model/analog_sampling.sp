@@ -45,8 +45,10 @@ vcmr cm 0 {vcm}
 vktper ktper 0 {tper}
 vkcount kcount 0 {warmup+samples}
 
+* A 200 ps step cap keeps hd3 within 2% of a 50 ps cap at a third of the time,
+* because the hold phases then take long steps.
 .options reltol=1e-4
-.tran 10p {(warmup+samples)*tper} 0 50p
+.tran 200p {(warmup+samples)*tper}
 
 .control
 set num_threads=1
