@@ -4,7 +4,7 @@ KHUTA convert testbench: power-up trim, then 32 DC levels across full scale
 
 .param fs=10e6
 .param tper={1/fs}
-.param startcycle=52
+.param startcycle=70
 .param tstop={(startcycle+32)*tper}
 .func lev(i) {-0.95+i*1.9/31}
 .func tchange(i) {(startcycle+i-2)*tper+tper/4+2n}

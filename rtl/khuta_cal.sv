@@ -33,9 +33,9 @@ module khuta_cal (
 
   // SEARCH STATE
   logic       waiting;
-  logic [2:0] count;           // wait cycles, then votes of the current bit
-  logic [2:0] ones;
-  logic [2:0] step;            // 0 trims bit 5, 5 trims bit 0
+  logic [3:0] count;           // wait cycles, then votes of the current step
+  logic [3:0] ones;
+  logic [2:0] step;            // 0 trims bit 5, 5 trims bit 0, 6 and 7 settle
   logic [5:0] code;            // trim with its MSB inverted
   logic       enable_seen;
   logic       toggle_seen;
@@ -78,22 +78,41 @@ module khuta_cal (
   assign search_clk = clk & search_enable_latched;
 
   // NEXT CODE
+  // At the weakest trim step a trial one to two steps from the crossing loses
+  // its majority of seven up to three times in a hundred, and any bit can meet
+  // such a trial, so the binary search can end two codes off. Two settling
+  // steps of nine votes follow it. The code is raised by one, and each
+  // settling step lowers it by one unless its majority keeps it.
   logic       start;
   logic       bypass;
   logic       fresh;
+  logic       settling;
+  logic       last_vote;
+  logic [4:0] tally;
   logic       keep;
   logic [5:0] trial;
+  logic [5:0] searched;
   logic [5:0] next_trim;
 
   // A period without done leaves the toggle as last seen, so its vote is
   // taken again in the next period.
-  assign fresh  = decision_toggle ^ toggle_seen;
-  assign start  = enable & ~enable_seen;
-  assign bypass = ~calen & (start | ~(waiting | cal | caldone));
-  assign keep   = ({1'b0, ones} + {3'b000, decision}) >= 4'd4;
-  assign trial  = 6'b100000 >> step;
+  assign fresh     = decision_toggle ^ toggle_seen;
+  assign start     = enable & ~enable_seen;
+  assign bypass    = ~calen & (start | ~(waiting | cal | caldone));
+  assign settling  = step[2] & step[1];
+  assign last_vote = count == (settling ? 4'd8 : 4'd6);
+  assign tally     = {1'b0, ones} + {4'b0000, decision};
+  assign keep      = tally >= (settling ? 5'd5 : 5'd4);
+  assign trial     = 6'b100000 >> step;
+  assign searched  = (trim & ~trial) | (keep ? trial : 6'b000000) | (trial >> 1);
 
-  assign next_trim = (trim & ~trial) | (keep ? trial : 6'b000000) | (trial >> 1);
+  always_comb
+    if (settling)
+      next_trim = (keep || trim == 6'd0) ? trim : trim - 6'd1;
+    else if (step == 3'd5)
+      next_trim = (searched == 6'd63) ? searched : searched + 6'd1;
+    else
+      next_trim = searched;
 
   // SUCCESSIVE APPROXIMATION
   always_ff @(posedge search_clk or negedge reset_n)
@@ -125,26 +144,26 @@ module khuta_cal (
         step    <= '0;
         code    <= '0;
       end else if (enable && waiting) begin
-        if (count == 3'd2) begin  // four cycles after reset release
+        if (count == 4'd2) begin  // four cycles after reset release
           waiting <= 1'b0;
           cal     <= 1'b1;
           count   <= '0;
         end else begin
-          count <= count + 3'd1;
+          count <= count + 4'd1;
         end
       end else if (enable && cal && fresh) begin
-        if (count == 3'd6) begin
+        if (last_vote) begin
           code  <= next_trim ^ 6'b100000;
           count <= '0;
           ones  <= '0;
           step  <= step + 3'd1;
-          if (step == 3'd5) begin
+          if (step == 3'd7) begin
             cal     <= 1'b0;
             caldone <= 1'b1;
           end
         end else begin
-          count <= count + 3'd1;
-          ones  <= ones + {2'b00, decision};
+          count <= count + 4'd1;
+          ones  <= ones + {3'b000, decision};
         end
       end
     end

@@ -155,7 +155,7 @@ def test_comments_are_ignored(bench, tmp_path):
 def test_sine_is_trimmed_and_clean(bench, tmp_path):
     result, values, codes = run_sine(tmp_path, PARAMS)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert values["caldone_cycles"] == 48
+    assert values["caldone_cycles"] == 66
     assert values["incomplete"] == 0
     params = read_params()
     threshold = params["offset_v"] + params[f"trim_v_{int(values['trim']):02d}"]

@@ -67,6 +67,14 @@ module khuta_cal_tb;
     return best;
   endfunction
 
+  // SEARCH LENGTH
+  // Six trim bits of seven votes, then two settling steps of nine.
+  localparam int BIT_VOTES    = 7;
+  localparam int SETTLE_VOTES = 9;
+  localparam int SEARCH_VOTES = 6 * BIT_VOTES + 2 * SETTLE_VOTES;
+  localparam int CAL_EDGE     = 6;
+  localparam int CALDONE_EDGE = CAL_EDGE + SEARCH_VOTES;
+
   function automatic string step_name();
     return $sformatf("%.2f mV step", step_v * 1e3);
   endfunction
@@ -77,10 +85,16 @@ module khuta_cal_tb;
   int  period     = 0;
   int  votes      = 0;     // done pulses while cal is high
 
-  // With flips set, votes 1, 3 and 5 of every seven are inverted, so only a
-  // true majority of seven gives the right code.
+  // With flips set, every odd vote of a step is inverted (three of seven,
+  // four of nine), so only a true majority gives the right code.
   bit  flips      = 1'b0;
   bit  awake_off  = 1'b0;  // decisions with random d9 while en is low
+
+  function automatic bit flipped(int vote);
+    int position;
+    position = (vote < 6 * BIT_VOTES) ? vote % BIT_VOTES : (vote - 6 * BIT_VOTES) % SETTLE_VOTES;
+    return position % 2 == 1;
+  endfunction
 
   always @(negedge clk) begin
     period++;
@@ -90,7 +104,7 @@ module khuta_cal_tb;
         strobe = 1'b1;
         #1;
         d9 = decided;
-        if (flips && votes % 7 inside {1, 3, 5}) d9 = ~d9;
+        if (flips && flipped(votes)) d9 = ~d9;
         #1;
         votes++;
       end else begin
@@ -191,7 +205,7 @@ module khuta_cal_tb;
     watch(100);
     detail = $sformatf("%s, cal at edge %0d, caldone at edge %0d, %0d votes, code %0d (expected %0d)",
                        step_name(), cal_edge, caldone_edge, votes, trim, expected_code());
-    report("nominal", cal_edge == 6 && caldone_edge == 48 && votes == 42 && !cal
+    report("nominal", cal_edge == CAL_EDGE && caldone_edge == CALDONE_EDGE && votes == SEARCH_VOTES && !cal
            && trim == expected_code(), detail);
   endtask
 
@@ -208,7 +222,7 @@ module khuta_cal_tb;
       setup_comparator(step, step * 1e3 * (-35.0 + 1.593 * i));
       release_reset();
       watch(100);
-      if (caldone_edge == 0 || votes != 42 || trim != expected_code()) misses++;
+      if (caldone_edge == 0 || votes != SEARCH_VOTES || trim != expected_code()) misses++;
       if (caldone_edge > worst_edge) worst_edge = caldone_edge;
     end
     detail = $sformatf("%s, 45 offsets from %.1f to %.1f mV, %0d wrong codes, latest caldone at edge %0d",
@@ -233,7 +247,7 @@ module khuta_cal_tb;
       release_reset();
       watch(100);
       codes = {codes, $sformatf(" %0d", trim)};
-      if (caldone_edge != 48 || votes != 42 || trim != rail || expected_code() != rail) misses++;
+      if (caldone_edge != CALDONE_EDGE || votes != SEARCH_VOTES || trim != rail || expected_code() != rail) misses++;
     end
     detail = $sformatf("%s, offsets of +/-31.5, 32.5 and 40 steps give codes%s, %0d wrong",
                        step_name(), codes, misses);
@@ -282,7 +296,7 @@ module khuta_cal_tb;
       watch(100);
       if (caldone_edge == 0 || trim != expected_code()) misses++;
     end
-    detail = $sformatf("%s, 9 offsets with three of every seven votes inverted, %0d wrong codes",
+    detail = $sformatf("%s, 9 offsets with three of every seven and four of every nine votes inverted, %0d wrong codes",
                        step_name(), misses);
     report({"majority_", corner_name(step)}, misses == 0, detail);
   endtask
@@ -296,7 +310,7 @@ module khuta_cal_tb;
     watch(150);
     detail = $sformatf("%s, one done in every %0d missing, %0d votes, caldone at edge %0d, code %0d (expected %0d)",
                        step_name(), skip, votes, caldone_edge, trim, expected_code());
-    report({"missing_done_", corner_name(step)}, caldone_edge > 48 && votes == 42
+    report({"missing_done_", corner_name(step)}, caldone_edge > CALDONE_EDGE && votes == SEARCH_VOTES
            && trim == expected_code(), detail);
   endtask
 
@@ -340,7 +354,7 @@ module khuta_cal_tb;
     detail = $sformatf("%s, idle while en low %0b with %0d decisions taken, after en rises cal at edge %0d, caldone at edge %0d, code %0d (expected %0d)",
                        step_name(), idle, captures, cal_edge, caldone_edge, trim, expected_code());
     report("enable_low_at_release", idle && captures == 0 && caldone_edge != 0 && caldone_edge <= 80
-           && votes == 42 && trim == expected_code(), detail);
+           && votes == SEARCH_VOTES && trim == expected_code(), detail);
   endtask
 
   task automatic case_enable_drop_mid_search();
@@ -371,7 +385,7 @@ module khuta_cal_tb;
     detail = $sformatf("%s, held at code %0d for 30 cycles %0b, restarted from 32 %0b, caldone at edge %0d after en rises, code %0d (expected %0d)",
                        step_name(), held_code, held, restarted, caldone_edge + 3, trim, expected_code());
     report("enable_drop_mid_search", held && held_code != 6'd32 && restarted
-           && caldone_edge != 0 && caldone_edge + 3 <= 80 && votes == 42 && trim == expected_code(), detail);
+           && caldone_edge != 0 && caldone_edge + 3 <= 80 && votes == SEARCH_VOTES && trim == expected_code(), detail);
   endtask
 
   task automatic case_retrim_on_enable();
@@ -398,7 +412,7 @@ module khuta_cal_tb;
     watch(100);
     detail = $sformatf("%s, first code %0d (expected %0d), cleared by en rising %0b, second code %0d (expected %0d) at edge %0d",
                        step_name(), first_code, first_expected, cleared, trim, expected_code(), caldone_edge + 3);
-    report("retrim_on_enable", first_code == first_expected && cleared && caldone_edge != 0 && votes == 42
+    report("retrim_on_enable", first_code == first_expected && cleared && caldone_edge != 0 && votes == SEARCH_VOTES
            && trim == expected_code(), detail);
   endtask
 
@@ -473,7 +487,7 @@ module khuta_cal_tb;
     watch(100);
     detail = $sformatf("%s, cleared at once %0b, caldone at edge %0d, code %0d (expected %0d)",
                        step_name(), cleared, caldone_edge, trim, expected_code());
-    report({"reset_mid_search_", corner_name(step)}, cleared && caldone_edge == 48 && votes == 42
+    report({"reset_mid_search_", corner_name(step)}, cleared && caldone_edge == CALDONE_EDGE && votes == SEARCH_VOTES
            && trim == expected_code(), detail);
   endtask
 
