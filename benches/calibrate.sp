@@ -1,10 +1,7 @@
 KHUTA calibrate testbench: power-up trim, then the comparator offset before and after it
 
-* mode 0 runs the trim from reset release. mode 1 holds the search in reset, forces
-* the trim code to tforce and sets vtest across the top plates through the bench
-* resistors, for one decision; the control block bisects on vtest.
-.param mode=0 tforce=32 vtest=0
 .param tper=100n
+.csparam period = {tper}
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -16,7 +13,8 @@ RCM vcms vcm 1k
 * CLOCK AND STATIC PINS
 VCK clks 0 pulse(0 {vdd} 0 200p 200p {tper/4-200p} {tper})
 RCK clks clk 50
-VRST rsts 0 pwl(0 0 50n 0 50.2n {vdd*(1-mode)})
+VRST release 0 pwl(0 0 50n 0 50.2n {vdd})
+BRST rsts 0 V = v(sel) > 0.5 ? 0 : v(release)
 RRST rsts rst_n 50
 VEN ens 0 {vdd}
 REN ens en 50
@@ -71,16 +69,25 @@ ALOUT [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d cal_d caldone_d] [trim5 t
 CLC caldone 0 20f
 
 * MODE SELECT
-* Bench-level selection between the search and the forced code, ahead of the
-* converter's own input buffers.
-BCS calseq_s 0 V = {mode} > 0.5 ? {vdd} : v(cal)
-BCW calsw_s 0 V = {mode} > 0.5 ? 0 : v(cal)
-BT5 t5_s 0 V = {mode} > 0.5 ? {vdd*(floor(tforce/32)-2*floor(tforce/64))} : v(trim5)
-BT4 t4_s 0 V = {mode} > 0.5 ? {vdd*(floor(tforce/16)-2*floor(tforce/32))} : v(trim4)
-BT3 t3_s 0 V = {mode} > 0.5 ? {vdd*(floor(tforce/8)-2*floor(tforce/16))} : v(trim3)
-BT2 t2_s 0 V = {mode} > 0.5 ? {vdd*(floor(tforce/4)-2*floor(tforce/8))} : v(trim2)
-BT1 t1_s 0 V = {mode} > 0.5 ? {vdd*(floor(tforce/2)-2*floor(tforce/4))} : v(trim1)
-BT0 t0_s 0 V = {mode} > 0.5 ? {vdd*(tforce-2*floor(tforce/2))} : v(trim0)
+* SEL and the forced code F5..F0 are sources at 0 or 1 V, so the control block can
+* alter them in the middle of the run. SEL high holds the search in reset, forces
+* the code and opens the calibration switches, ahead of the converter's own input
+* buffers.
+VSEL sel 0 0
+VF5 f5 0 0
+VF4 f4 0 0
+VF3 f3 0 0
+VF2 f2 0 0
+VF1 f1 0 0
+VF0 f0 0 0
+BCS calseq_s 0 V = v(sel) > 0.5 ? {vdd} : v(cal)
+BCW calsw_s 0 V = v(sel) > 0.5 ? 0 : v(cal)
+BT5 t5_s 0 V = v(sel) > 0.5 ? (v(f5) > 0.5 ? {vdd} : 0) : v(trim5)
+BT4 t4_s 0 V = v(sel) > 0.5 ? (v(f4) > 0.5 ? {vdd} : 0) : v(trim4)
+BT3 t3_s 0 V = v(sel) > 0.5 ? (v(f3) > 0.5 ? {vdd} : 0) : v(trim3)
+BT2 t2_s 0 V = v(sel) > 0.5 ? (v(f2) > 0.5 ? {vdd} : 0) : v(trim2)
+BT1 t1_s 0 V = v(sel) > 0.5 ? (v(f1) > 0.5 ? {vdd} : 0) : v(trim1)
+BT0 t0_s 0 V = v(sel) > 0.5 ? (v(f0) > 0.5 ? {vdd} : 0) : v(trim0)
 XBCS calseq_s calseq_x vdd 0 khuta_inv
 XBCS2 calseq_x calseq vdd 0 khuta_inv wp=1.68 wn=0.84
 XBCW calsw_s calsw_x vdd 0 khuta_inv
@@ -99,11 +106,12 @@ XB0 t0_s t0x vdd 0 khuta_inv
 XB0B t0x t0i vdd 0 khuta_inv
 
 * OFFSET TEST INPUT
-* Open (1 Tohm) in mode 0; 1 kohm onto the top plates in mode 1.
-VTP testp 0 {vcm+vtest/2}
-VTN testn 0 {vcm-vtest/2}
-RTP testp topp {mode > 0.5 ? 1k : 1e12}
-RTN testn topn {mode > 0.5 ? 1k : 1e12}
+* Open (1 Tohm) during the trim. The bisection alters the resistors to 1 kohm and
+* sets the halves of the test voltage on both sides of VCMS.
+VTP testp vcms 0
+VTN testn vcms 0
+RTP testp topp 1e12
+RTN testn topn 1e12
 
 * OUTPUT LOADS
 CLD done 0 20f
@@ -115,36 +123,67 @@ set wr_vecnames
 save v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 
 * TRIM FROM RESET RELEASE
-* The run stops once CALDONE has risen; without it the run ends past the 80-cycle
-* limit. The threshold lies below the lowest supply, 1.62 V.
+* The run stops once CALDONE has risen, or at the trim limit of 8.5 us, past 80
+* cycles. The threshold lies below the lowest supply, 1.62 V. The transient is
+* long enough for the bisection that follows in the same run.
 stop when v(caldone) gt 1.3
-tran 5n 8.5u
+stop when time = 8.5e-6
+tran 5n 10.2u
 delete all
 wrdata cal.dat v(clk) v(rst_n) v(cal) v(caldone) v(done) v(d9) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 let last = length(time) - 1
 let half = 0.9
-let code = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)
-let code = code + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
+let bit5 = v(trim5)[last] gt half
+let bit4 = v(trim4)[last] gt half
+let bit3 = v(trim3)[last] gt half
+let bit2 = v(trim2)[last] gt half
+let bit1 = v(trim1)[last] gt half
+let bit0 = v(trim0)[last] gt half
+
+* HOLD AND FORCE
+alter VSEL dc = 1
+alter VF5 dc = $&bit5
+alter VF4 dc = $&bit4
+alter VF3 dc = $&bit3
+alter VF2 dc = $&bit2
+alter VF1 dc = $&bit1
+alter VF0 dc = $&bit0
+alter RTP = 1k
+alter RTN = 1k
 
 * OFFSET BISECTION
-* One decision a run at a forced code: a decision of 1 means the input is above
-* the offset. Seven halvings of +/-4 mV (trimmed) and +/-16 mV (mid code) give
-* 0.06 mV and 0.25 mV. Loop state is kept in variables, because every run starts
-* a new plot.
-set trimmed = "$&code"
+* One decision a clock period at the forced code, read 94 ns after the CLK rising
+* edge: a decision of 1 means the input is above the offset. Seven halvings of
+* +/-4 mV (trimmed) and +/-16 mV (mid code) give 0.06 mV and 0.25 mV.
+* No decision is read in the rest of the period in which the trim stopped, nor in
+* the period after the code change, so that the top plates and the trim bank
+* settle. Every decision thus follows clocked periods, as the search's votes do.
+* A decision taken straight after an operating point reads the offset about
+* 0.1 mV higher at tt.
+* DONE must also be low late in the high phase, so that a decision left over from
+* the period before is never counted.
+let rise = (floor(time[last]/period + 0.5) + 1)*period
 set decided = 1
-alterparam mode = 1
-alterparam tforce = $trimmed
 set low = -4e-3
 set high = 4e-3
 repeat 7
   let middle = ($low + $high)/2
   set mid = "$&middle"
-  alterparam vtest = $mid
-  reset
-  tran 1n 95n
-  meas tran dnow find v(done) at=94n
-  meas tran dec find v(d9) at=94n
+  let side = middle/2
+  alter VTP dc = $&side
+  let side = -middle/2
+  alter VTN dc = $&side
+  let cleared = rise + 20e-9
+  let read = rise + 94e-9
+  stop when time = $&read
+  resume
+  delete all
+  meas tran dclear find v(done) at=$&cleared
+  meas tran dnow find v(done) at=$&read
+  meas tran dec find v(d9) at=$&read
+  if dclear gt 0.9
+    set decided = 0
+  end
   if dnow lt 0.9
     set decided = 0
   end
@@ -153,21 +192,38 @@ repeat 7
   else
     set low = "$mid"
   end
+  let rise = rise + period
 end
 let residual_mv = ($low + $high)/2*1e3
 print residual_mv
 
-alterparam tforce = 32
+alter VF5 dc = 1
+alter VF4 dc = 0
+alter VF3 dc = 0
+alter VF2 dc = 0
+alter VF1 dc = 0
+alter VF0 dc = 0
+let rise = rise + period
 set low = -16e-3
 set high = 16e-3
 repeat 7
   let middle = ($low + $high)/2
   set mid = "$&middle"
-  alterparam vtest = $mid
-  reset
-  tran 1n 95n
-  meas tran dnow find v(done) at=94n
-  meas tran dec find v(d9) at=94n
+  let side = middle/2
+  alter VTP dc = $&side
+  let side = -middle/2
+  alter VTN dc = $&side
+  let cleared = rise + 20e-9
+  let read = rise + 94e-9
+  stop when time = $&read
+  resume
+  delete all
+  meas tran dclear find v(done) at=$&cleared
+  meas tran dnow find v(done) at=$&read
+  meas tran dec find v(d9) at=$&read
+  if dclear gt 0.9
+    set decided = 0
+  end
   if dnow lt 0.9
     set decided = 0
   end
@@ -176,6 +232,7 @@ repeat 7
   else
     set low = "$mid"
   end
+  let rise = rise + period
 end
 let untrimmed_mv = ($low + $high)/2*1e3
 let decided = $decided

@@ -69,7 +69,7 @@ def search(start=SEARCH_START, end=SEARCH_END, code=SEARCH_CODE, skipped=SEARCH_
     """Text of cal.dat, where CAL rises after CLK rising edge start and CALDONE after end (None for never)."""
     last = end if end is not None else int(RUN_S / PERIOD_S) + 1
 
-    # The bench stops once CALDONE passes 1.75 V, here at the top of its edge.
+    # The bench stops once CALDONE passes 1.3 V, here at the top of its edge.
     stop = RUN_S if end is None else clock_rise(end) + LOGIC_DELAY_S + EDGE_S / 2
     clock = clock_trace(stop)
     reset = Trace()
