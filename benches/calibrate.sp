@@ -159,7 +159,7 @@ alter RTN = 1k
 * the period after the code change, so that the top plates and the trim bank
 * settle. Every decision thus follows clocked periods, as the search's votes do.
 * A decision taken straight after an operating point reads the offset about
-* 0.1 mV higher at tt.
+* 0.1 mV higher at tt and ff_hot.
 * DONE must also be low late in the high phase, so that a decision left over from
 * the period before is never counted.
 let rise = (floor(time[last]/period + 0.5) + 1)*period
