@@ -18,6 +18,8 @@ PRINTED = {
     "gain": ("sampling_gain", 1.0),
     "offset_v": ("comparator_offset_mv", 1e3),
     "noise_v": ("comparator_noise_uv", 1e6),
+    "noise_pole_v": ("comparator_noise_pole_uv", 1e6),
+    "noise_window_s": ("comparator_window_ns", 1e9),
     "ktc_v": ("ktc_noise_uv", 1e6),
     "hd3": ("switch_hd3_per_v2", 1.0),
     "power_uw": ("power_uw", 1.0),

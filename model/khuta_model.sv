@@ -109,6 +109,11 @@ module khuta_model (
     for (int b = BITS - 1; b >= 0; b--) names.push_back($sformatf("bit_period_ns_%0d", b));
   endfunction
 
+  // Figures that the block runs record beside the ones used here. They may be absent.
+  function automatic void recorded_names(ref string names[$]);
+    names = '{"noise_pole_v", "noise_window_s"};
+  endfunction
+
   // Lookups go through a function, because Verilator 5.046 stops with an internal
   // error on an associative array indexed by $sformatf inside an unrolled loop.
   function automatic real named(string name);
@@ -122,6 +127,8 @@ module khuta_model (
     string line, text, name, number;
     int    file, number_of_line, equals, hash;
 
+    recorded_names(names);
+    foreach (names[index]) known[names[index]] = 1'b1;
     required_names(names);
     foreach (names[index]) known[names[index]] = 1'b1;
 

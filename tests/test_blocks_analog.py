@@ -79,6 +79,97 @@ def test_comparator_sweep_must_pass_the_pole():
         analog.comparator_noise(frequency, response * input_density, input_density)
 
 
+def white_sweep(density=5e-9, first=1e3, last=1e11):
+    frequency = numpy.logspace(math.log10(first), math.log10(last), int(20 * math.log10(last / first)) + 1)
+    return frequency, numpy.full_like(frequency, density)
+
+
+def test_white_noise_over_a_window_has_bandwidth_one_over_2t():
+    frequency, density = white_sweep()
+    for window in [0.5e-9, 0.74e-9, 1.3e-9]:
+        expected = 5e-9 * math.sqrt(1 / (2 * window))
+        assert analog.windowed_noise(frequency, density, window) == pytest.approx(expected, rel=2e-4)
+
+
+def test_doubling_the_window_halves_the_noise_power():
+    frequency, density = white_sweep()
+    short = analog.windowed_noise(frequency, density, 0.5e-9)
+    long = analog.windowed_noise(frequency, density, 1.0e-9)
+    assert short / long == pytest.approx(math.sqrt(2), rel=1e-3)
+
+
+def test_flicker_below_the_window_counts_in_full():
+    frequency = numpy.logspace(3, 11, 161)
+    corner = 1e6
+    density = 5e-9 * numpy.sqrt(1 + corner / frequency)
+    window = 0.5e-9
+    white = 5e-9 ** 2 / (2 * window)
+    flicker = 5e-9 ** 2 * corner * math.log(1 / (window * 1e3))
+    noise = analog.windowed_noise(frequency, density, window)
+    assert noise ** 2 == pytest.approx(white + flicker, rel=0.02)
+
+
+def test_window_sweep_must_reach_past_the_window():
+    frequency, density = white_sweep(last=1e9)
+    with pytest.raises(MeasureError, match="above it"):
+        analog.windowed_noise(frequency, density, 0.5e-9)
+
+
+def test_window_sweep_must_start_where_the_window_is_flat():
+    frequency, density = white_sweep(first=1e8)
+    with pytest.raises(MeasureError, match="flat part"):
+        analog.windowed_noise(frequency, density, 0.5e-9)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, d: (f, numpy.where(numpy.arange(d.size) == 40, numpy.nan, d)), "not positive"),
+    (lambda f, d: (f, numpy.where(numpy.arange(d.size) == 40, -d, d)), "not positive"),
+    (lambda f, d: (f[::-1], d), "rising"),
+    (lambda f, d: (f, d[:-3]), "frequencies"),
+    (lambda f, d: (f[:1], d[:1]), "frequencies"),
+    (lambda f, d: (f, d * f / 1e3), "rises as"),
+], ids=["nan", "negative", "falling", "lengths", "one_point", "rising_tail"])
+def test_garbled_spectrum_is_an_error(change, message):
+    frequency, density = change(*white_sweep())
+    with pytest.raises(MeasureError, match=message):
+        analog.windowed_noise(frequency, density, 0.5e-9)
+
+
+@pytest.mark.parametrize("window", [0.0, -0.5e-9, 5e-9, float("nan")])
+def test_window_out_of_range_is_an_error(window):
+    frequency, density = white_sweep()
+    with pytest.raises(MeasureError, match="window"):
+        analog.windowed_noise(frequency, density, window)
+
+
+def window_log(ckc=0.463e-9, common=1.233e-9):
+    return (f"ckc_rise            =  {ckc:.6e}\ncm_fall             =  {common:.6e}\n"
+            f"ready_fall          =  8.449877e-10\nbp_rise             =  1.351721e-09\n"
+            f"switching = 8.544622000e-01\n")
+
+
+def test_window_runs_from_the_clock_to_the_switching_point():
+    assert analog.read_window(window_log()) == pytest.approx(0.770e-9)
+    assert analog.read_window(window_log(ckc=0.5e-9, common=1.5e-9)) == pytest.approx(1.0e-9)
+
+
+def test_window_needs_both_edges():
+    with pytest.raises(MeasureError, match="cm_fall"):
+        analog.read_window(window_log().replace("cm_fall", "cm_rise"))
+    with pytest.raises(MeasureError, match="not a number"):
+        analog.read_window(window_log().replace("4.630000e-10", "4.63e-1x"))
+
+
+def test_window_before_the_clock_is_an_error():
+    with pytest.raises(MeasureError, match="switching point"):
+        analog.read_window(window_log(ckc=1.233e-9, common=0.463e-9))
+
+
+def test_missing_noise_table_is_an_error(tmp_path):
+    with pytest.raises(MeasureError, match="cannot read"):
+        analog.read_columns(tmp_path / "noise.dat", 2)
+
+
 def test_noise_table_needs_its_columns(tmp_path):
     path = tmp_path / "noise.dat"
     path.write_text(" 1.0e3  2.0e-5\n 1.1e3  1.9e-5\n")
@@ -127,7 +218,8 @@ def test_sample_count_is_checked():
 # DECKS
 
 def test_templates_take_both_paths(tmp_path):
-    for template in ["analog_threshold.sp", "analog_noise.sp", "analog_ktc.sp", "analog_sampling.sp"]:
+    for template in ["analog_threshold.sp", "analog_window.sp", "analog_noise.sp", "analog_ktc.sp",
+                     "analog_sampling.sp"]:
         text = analog.deck_text(template, tmp_path / "header.spice", tmp_path / "netlist.spice")
         assert f".include {tmp_path / 'header.spice'}" in text
         assert f".include {tmp_path / 'netlist.spice'}" in text

@@ -31,6 +31,9 @@ vhold hold 0 {0.75*vdd}
 lhp hold ap 1e9
 lhn hold an 1e9
 
+* The input-referred spectrum is averaged afterwards over the first stage's integration
+* window. ngspice has no periodic noise analysis, so the result is an estimate.
+
 .control
 set num_threads=1
 save all

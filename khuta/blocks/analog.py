@@ -27,6 +27,12 @@ FIT_RESIDUAL_LIMIT_V = 1e-3
 FLAT_GAIN_TOLERANCE = 0.01  # lowest two points of the first-stage gain
 ROLLOFF = 100  # the gain at the top of the sweep must be at least this far below its flat value
 
+DECISION_S = 3.4e-9  # CKC high time in the window deck
+FLAT_WINDOW = 0.01  # lowest swept frequency times the window, where the weighting is 0.9997
+LOG_POINTS = 200  # a decade, for the spectrum below the window's first null
+NULL_POINTS = 100  # between nulls of the window's weighting
+TAIL_LIMIT = 0.01  # share of the windowed noise that may lie above the sweep
+
 
 class MeasureError(Exception):
     pass
@@ -155,12 +161,82 @@ def comparator_noise(frequency, output_density, input_density):
     return math.sqrt(integrated_power(frequency, output_density)) / gain[0]
 
 
+def windowed_noise(frequency, input_density, window):
+    """Input-referred noise averaged over an integration window of the given length.
+
+    The spectrum is weighted by sinc(f T)^2 and taken as a power law between swept
+    points. Above the sweep the weighting is replaced by its mean, 1/(2 (pi f T)^2).
+    The spectrum comes from .noise at one operating point, because ngspice has no
+    periodic noise analysis, so the result is an estimate.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    density = numpy.asarray(input_density, dtype=float)
+    if not (math.isfinite(window) and 0 < window < DECISION_S):
+        raise MeasureError(f"an integration window of {window:.4g} s is outside (0, {DECISION_S:.4g}) s")
+    if frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError(f"a noise sweep of {frequency.size} frequencies and {density.size} points")
+    if not numpy.all(numpy.isfinite(frequency)) or frequency[0] <= 0 or numpy.any(numpy.diff(frequency) <= 0):
+        raise MeasureError("the noise sweep is not a rising list of positive frequencies")
+    if not numpy.all(numpy.isfinite(density)) or numpy.any(density <= 0):
+        raise MeasureError("the input-referred noise has a point that is not positive")
+    power = density ** 2
+    if frequency[0] * window > FLAT_WINDOW:
+        raise MeasureError(f"the sweep starts at {frequency[0]:.4g} Hz, above the flat part of a "
+                           f"{window * 1e9:.3f} ns window")
+
+    # Fine grid
+    low, high = math.log10(frequency[0]), math.log10(frequency[-1])
+    logarithmic = numpy.logspace(low, high, int(math.ceil((high - low) * LOG_POINTS)) + 1)
+    linear = numpy.arange(frequency[0], frequency[-1], 1 / (NULL_POINTS * window))
+    grid = numpy.unique(numpy.concatenate([logarithmic, linear, frequency]))
+    grid = grid[(grid >= frequency[0]) & (grid <= frequency[-1])]
+    spectrum = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(power)))
+    weighted = spectrum * numpy.sinc(grid * window) ** 2
+    total = float(numpy.sum((weighted[1:] + weighted[:-1]) * numpy.diff(grid)) / 2)
+
+    # Tail above the sweep
+    slope = math.log(power[-1] / power[-2]) / math.log(frequency[-1] / frequency[-2])
+    if slope >= 1:
+        raise MeasureError(f"the input-referred noise rises as f^{slope:.2f} at the top of the sweep")
+    tail = power[-1] / (2 * (math.pi * window) ** 2 * frequency[-1] * (1 - slope))
+    if tail > TAIL_LIMIT * (total + tail):
+        raise MeasureError(f"the sweep ends at {frequency[-1]:.4g} Hz with {tail / (total + tail):.1%} "
+                           f"of the windowed noise above it")
+    return math.sqrt(total + tail)
+
+
 def sampled_noise(frequency, output_density):
     """Rms of the held top-plate difference, from its spectrum in track."""
     output_density = numpy.asarray(output_density, dtype=float)
     if output_density[-1] > output_density[0] / ROLLOFF:
         raise MeasureError("the sweep ends before the sampling network rolls off")
     return math.sqrt(integrated_power(frequency, output_density))
+
+
+# INTEGRATION WINDOW
+
+WINDOW_NAMES = ["ckc_rise", "cm_fall"]
+WINDOW_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_window(log):
+    """Time from CKC rising through mid-supply to the first-stage common mode falling
+    through the inverters' switching point."""
+    values = {}
+    for line in log.splitlines():
+        match = WINDOW_LINE.match(line.strip())
+        if match and match.group(1) in WINDOW_NAMES:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise MeasureError(f"{match.group(1)} reads {match.group(2)}, which is not a number")
+    missing = [name for name in WINDOW_NAMES if name not in values or not math.isfinite(values[name])]
+    if missing:
+        raise MeasureError(f"the window deck gave no {', '.join(missing)}")
+    window = values["cm_fall"] - values["ckc_rise"]
+    if not 0 < window < DECISION_S:
+        raise MeasureError(f"the first stage reaches the switching point {window * 1e9:.3f} ns after CKC rises")
+    return window
 
 
 # SAMPLING DISTORTION
@@ -217,7 +293,7 @@ def distortion(held, phases, amplitude=AMPLITUDE_V):
 # MEASUREMENT
 
 NAMES = (["offset_v"] + [f"trim_v_{code:02d}" for code in range(TRIM_CODES)]
-         + ["noise_v", "ktc_v", "hd2", "hd3"])
+         + ["noise_v", "noise_pole_v", "noise_window_s", "ktc_v", "hd2", "hd3"])
 
 
 def measure_with_times(folder, header, netlist):
@@ -231,9 +307,14 @@ def measure_with_times(folder, header, netlist):
     log, seconds["analog_threshold"] = run_deck(folder, "analog_threshold.sp", header, netlist)
     parameters.update(trim_parameters(read_thresholds(log)))
 
+    log, seconds["analog_window"] = run_deck(folder, "analog_window.sp", header, netlist)
+    window = read_window(log)
+    parameters["noise_window_s"] = window
+
     _, seconds["analog_noise"] = run_deck(folder, "analog_noise.sp", header, netlist)
     frequency, (output_density, input_density) = read_columns(folder / "noise.dat", 2)
-    parameters["noise_v"] = comparator_noise(frequency, output_density, input_density)
+    parameters["noise_v"] = windowed_noise(frequency, input_density, window)
+    parameters["noise_pole_v"] = comparator_noise(frequency, output_density, input_density)
 
     _, seconds["analog_ktc"] = run_deck(folder, "analog_ktc.sp", header, netlist)
     frequency, (output_density,) = read_columns(folder / "ktc.dat", 1)
@@ -257,7 +338,7 @@ def measure(folder: Path, header: Path, netlist: Path) -> dict[str, float]:
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
         prog=f"python3 -m khuta.blocks.{NAME}",
-        description="Measures the comparator threshold, trim, noise and the sampling noise and "
+        description="Measures the comparator threshold, trim, noise estimate and the sampling noise and "
                     "distortion for the real-number model at one corner.")
     parser.add_argument("--header", type=Path, required=True, help="models, corner and supplies")
     parser.add_argument("--netlist", type=Path, required=True, help="subcircuits of the converter")
