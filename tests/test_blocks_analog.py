@@ -142,27 +142,27 @@ def test_window_out_of_range_is_an_error(window):
         analog.windowed_noise(frequency, density, window)
 
 
-def window_log(ckc=0.463e-9, common=1.233e-9):
-    return (f"ckc_rise            =  {ckc:.6e}\ncm_fall             =  {common:.6e}\n"
-            f"ready_fall          =  8.449877e-10\nbp_rise             =  1.351721e-09\n"
+def window_log(ready=0.845e-9, common=1.233e-9):
+    return (f"ckc_rise            =  4.629540e-10\ncm_fall             =  {common:.6e}\n"
+            f"ready_fall          =  {ready:.6e}\nbp_rise             =  1.351721e-09\n"
             f"switching = 8.544622000e-01\n")
 
 
-def test_window_runs_from_the_clock_to_the_switching_point():
-    assert analog.read_window(window_log()) == pytest.approx(0.770e-9)
-    assert analog.read_window(window_log(ckc=0.5e-9, common=1.5e-9)) == pytest.approx(1.0e-9)
+def test_window_runs_from_the_ready_level_to_the_switching_point():
+    assert analog.read_window(window_log()) == pytest.approx(0.388e-9)
+    assert analog.read_window(window_log(ready=0.5e-9, common=1.5e-9)) == pytest.approx(1.0e-9)
 
 
 def test_window_needs_both_edges():
     with pytest.raises(MeasureError, match="cm_fall"):
         analog.read_window(window_log().replace("cm_fall", "cm_rise"))
     with pytest.raises(MeasureError, match="not a number"):
-        analog.read_window(window_log().replace("4.630000e-10", "4.63e-1x"))
+        analog.read_window(window_log().replace("8.450000e-10", "8.45e-1x"))
 
 
 def test_window_before_the_clock_is_an_error():
     with pytest.raises(MeasureError, match="switching point"):
-        analog.read_window(window_log(ckc=1.233e-9, common=0.463e-9))
+        analog.read_window(window_log(ready=1.233e-9, common=0.845e-9))
 
 
 def test_missing_noise_table_is_an_error(tmp_path):

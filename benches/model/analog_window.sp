@@ -59,9 +59,10 @@ let switching=vm
 * WINDOW
 * Only the first evaluation is used, because it starts from a full precharge. The 0.4 ns
 * low phase of this clock leaves AP and AN well short of VDD at the second one.
-* The window closes when the first-stage common mode falls through the switching point.
-* The crossing of 0.85 VDD, where the ready detector ends a recharge pulse in the
-* converter, and the first inverter output rising are printed beside it.
+* The window opens when the first-stage common mode falls through 0.85 VDD, the level
+* at which the ready detector releases every bit after the first in the converter, and
+* closes when it falls through the switching point. CKC rising and the first inverter
+* output rising are printed beside them.
 run
 let half=top/2
 let common=(v(ap)+v(an))/2

@@ -215,13 +215,17 @@ def sampled_noise(frequency, output_density):
 
 # INTEGRATION WINDOW
 
-WINDOW_NAMES = ["ckc_rise", "cm_fall"]
+WINDOW_NAMES = ["ready_fall", "cm_fall"]
 WINDOW_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read_window(log):
-    """Time from CKC rising through mid-supply to the first-stage common mode falling
-    through the inverters' switching point."""
+    """Time for the first-stage common mode to fall from 0.85 VDD to the inverters'
+    switching point.
+
+    Every bit after the first is clocked once the ready detector sees both first-stage
+    outputs above about 0.85 VDD, so its window is this short one. It is the shortest
+    window, hence the highest noise, and the late bits resolve the smallest residues."""
     values = {}
     for line in log.splitlines():
         match = WINDOW_LINE.match(line.strip())
@@ -233,7 +237,7 @@ def read_window(log):
     missing = [name for name in WINDOW_NAMES if name not in values or not math.isfinite(values[name])]
     if missing:
         raise MeasureError(f"the window deck gave no {', '.join(missing)}")
-    window = values["cm_fall"] - values["ckc_rise"]
+    window = values["cm_fall"] - values["ready_fall"]
     if not 0 < window < DECISION_S:
         raise MeasureError(f"the first stage reaches the switching point {window * 1e9:.3f} ns after CKC rises")
     return window
