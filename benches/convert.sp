@@ -160,8 +160,11 @@ let tfrom = (startcycle-1)*tper
 let tto = (startcycle+31)*tper
 meas tran ivdd avg i(vdd) from=$&tfrom to=$&tto
 meas tran ivref avg i(vrefs) from=$&tfrom to=$&tto
-let power_uw = -(ivdd*vddv + ivref*vrefv)*1e6
+let vdd_power_uw = -ivdd*vddv*1e6
+let vref_power_uw = -ivref*vrefv*1e6
+let power_uw = vdd_power_uw + vref_power_uw
 print power_uw
+print vdd_power_uw vref_power_uw
 
 * TRIM CODE AND VREF
 meas tran t5 find v(trim5) at=$&tto
