@@ -322,12 +322,31 @@ Search two codes off with noise at the weakest trim step
 
 Around the model's comparator, the search bench's noise case at the weakest trim step
 (0.34 mV a code, ss_cold) with 0.4 mV rms of comparator noise ended two codes from the
-ideal at one of its 20 offsets (code 58 for 56 at -8.5 mV). The noise is 1.2 trim
-steps there, and seven votes a bit cannot hold the result within one code. The 0.4 mV
-is the bench's own figure. The model bench's .noise estimate is far lower (60 to 72 uV),
-but that estimate is known to be low (see the pending list). The case stays in as a
-listed miss, and the logic_bench row stays open. More votes or one redundant bit
-would mend it. Neither was tried.
+ideal at one of its 20 offsets (code 58 for 56 at -8.5 mV). One vote is wrong with a
+probability of Q(0.85 r) at a trial r steps from the crossing, so a majority of seven
+fails about 3% of the time at one step. Any of the six bits can meet its trial one
+or two steps from the crossing, and a binary search cannot undo a wrong bit. More
+votes for the low bits alone were worked out and left the worst case near 3%, since
+the high bits still fail. The search now ends with two settling steps of nine votes
+each: the code is raised by one, and each step lowers it by one unless its majority
+keeps it. That brings the worst case to about 0.45% a search, the noise case passes
+with the same offsets, noise and seeds (worst error one code), and the trim takes 60
+votes and 67 cycles on transistors against the 80-cycle row. Over 300 other seed sets
+of the same case, run once outside CI, 6 of 6,000 searches ended two codes off,
+against 48 of 6,000 before.
+
+Calibrate bench read the offset after an operating point
+--------------------------------------------------------
+
+The calibrate bench took each of its 14 offset decisions in a transient of its own,
+started from a DC operating point. About 70% of its thread time was the trim
+transient and only 14% these decisions, but the first decision after an operating
+point also read the offset 0.06 to 0.19 mV higher at tt than every later clocked
+decision at the same input. The decisions now follow the trim in the same transient,
+one a clock period, with the code forced and the test voltage changed at a stop. The
+comparator is then measured in continuous clocking, as the search takes its votes.
+The residual offset reads one or two of its 0.0625 mV steps lower at tt and ff_hot and
+is unchanged at ss_cold, and a run takes about 14% less thread time.
 
 Converter on the schematic core misses its linearity at ss_cold
 ---------------------------------------------------------------
@@ -366,4 +385,20 @@ instantiates the converter to its schematic, with the comparator, trim bank and 
 node as schematics too, and the settle bench's DAC residue read 0.37 to 0.67 LSB
 against 0.25 (CI run of commit 8a400ea). The listing was taken out again in commit
 6138645, with the model bench, so the deck benches simulate the drawn core as before.
-The model bench stays outside the sign-off until it can be given the drawn core.
+The model bench now lists the converter's leaf blocks instead, so the drawn ones come
+extracted, and its converter deck includes the sequencer and the top level after
+them, as the convert deck does. It runs in the sign-off again.
+
+Comparator noise taken over the output pole
+-------------------------------------------
+
+The model's comparator noise was the first stage's .noise integrated over its output
+pole, 55 to 65 uV, while a dynamic first stage integrates for a finite window only.
+The model bench now measures that window at each corner, as the time for the
+first-stage common mode to fall from 0.85 VDD (where the ready detector releases
+every bit after the first) to its inverters' switching point, and weights the
+input-referred spectrum by the window's sinc squared. The window from a full
+precharge, which only the first bit has, is about twice as long and was not taken.
+The estimate is 2.5 to 3.5 times the old figure, and the model's SNDR at tt fell by
+about 0.5 dB.
+
