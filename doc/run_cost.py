@@ -1,10 +1,3 @@
-"""Thread-minutes by bench of a sign-off run, from the times of its run folders.
-
-A deck run costs the time from its deck to the end of its log, plus its post script.
-A command run costs the sum of the ngspice decks it wrote (a deck and a log of the
-same name), or, with no deck inside, the time from its command line to the end of
-its log. Every ngspice run here uses one thread, so times are thread times.
-"""
 import argparse
 import sys
 from collections import defaultdict
@@ -16,6 +9,12 @@ def span(start, end):
         return None
     return max(0.0, end.stat().st_mtime - start.stat().st_mtime)
 
+
+# RUN TIMES
+# A deck run costs the time from its deck to the end of its log, plus its post script.
+# A command run costs the ngspice decks it wrote (a deck and a log of the same name),
+# or with no deck inside, its command line to the end of its log. Every ngspice run
+# here has one thread, so these are thread times.
 
 def folder_seconds(folder):
     """Thread seconds of one run folder, or None when it holds no finished run."""
@@ -60,7 +59,7 @@ def costs(root):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 doc/run_cost.py", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python3 doc/run_cost.py", description="Thread-minutes by bench of a sign-off run, from the times of its run folders.")
     parser.add_argument("folders", nargs="+", type=Path, help="sign-off run folders, e.g. build/signoff/khuta")
     arguments = parser.parse_args(argv)
     found = False
