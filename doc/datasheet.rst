@@ -76,9 +76,11 @@ Operation
   next decision. Bit 0 raises DONE.
 - Trim: after reset release the search waits 4 cycles, asserts CAL, shorts the
   comparator inputs to VCM and takes seven decisions for each of the six trim bits
-  from MSB to LSB, one decision per CLK period. CALDONE rises after about 48
-  cycles. With CALEN low the code stays at 32 and CALDONE rises one cycle after
-  reset release.
+  from MSB to LSB, one decision per CLK period. Two settling steps of nine decisions
+  follow: the code is raised by one, and each step lowers it by one unless its
+  majority keeps it, so a wrong bit near the crossing costs at most one code.
+  CALDONE rises after 60 decisions, 67 cycles after reset release. With CALEN low
+  the code stays at 32 and CALDONE rises one cycle after reset release.
 
 Performance
 -----------
@@ -199,6 +201,11 @@ the converter no longer completes its conversions at tt (0 of 32 levels), since 
 drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (CKC rising edges in the
 convert run at tt of the same CI run). That stretch row was met
 on the schematic of the first cut.
+
+The DAC's settling margin at ss_cold depends on the drawn clock node's wiring delay:
+with the schematic core in its place the DAC residue at a comparator edge reads 0.37
+to 0.67 LSB against the 0.25 LSB row. Any change to the clock node, its wiring or the
+DAC drivers must rerun the settle bench at every corner before it lands.
 
 D[9:0] is valid from DONE rising until the bit cells clear at the next CLK rising
 edge, at least the timing margin above (16.6 ns at ss_cold).

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan and who worked concrete cases through it by hand. A second
 review of the plan added three cases (S1 to S3). A review of the first cut (its
 netlists, its sign-off run and convert runs at tt and ss_cold) added V1 to V6, and a
-review of the plan for the drawn core added P1 to P4 and P8. Each row below gives the failing
+review of the plan for the drawn core added P1 to P8, and a review of the drawn core
+with the model added W1 to W6. Each row below gives the failing
 case, its severity, what the design does about it and the figure or run that shows
 it. A figure named here is printed by the bench before the dot.
 
@@ -235,8 +236,7 @@ it. A figure named here is printed by the bench before the dot.
        (comparator and trim bank, calibration switches, tracking units, switches held
        off), and the sampling gain with the tracking units' return. Nothing is fitted
        to the transistor codes.
-     - ``model.agreement_lsb`` at every corner, from the model bench's one run (the
-       bench is not in the sign-off yet, see Verification outside CI)
+     - ``model.agreement_lsb`` at every corner (row model_agreement)
    * - P6
      - Solver settings in the sign-off's spice section reach every header, and KLU
        breaks .noise.
@@ -248,7 +248,61 @@ it. A figure named here is printed by the bench before the dot.
      - The sign-off's default run limit of 30 minutes would stop a model bench of 20
        quiet minutes in CI.
      - moderate
-     - The model bench took about 10 minutes a corner in CI with its converter run
-       beside its block runs, so its limit was set to 40 minutes.
-     - the model bench's one run in CI (commit 8a400ea); the bench is not in the
-       sign-off yet
+     - The model bench's limit is 90 minutes, as the convert bench's, since a machine
+       seen under load took 27 minutes a corner for it where a convert run took 40.
+     - the model bench in every CI run; thread-minutes in the README
+   * - W1
+     - The model bench was kept out of the sign-off on the belief that a command
+       bench can only be given the schematic of one listed cell, so the model's two
+       rows were never judged in CI.
+     - serious
+     - The model bench lists the converter's 20 leaf blocks, so the comparator, trim
+       bank and clock node come extracted, and its converter deck includes the
+       sequencer and the top level after them. The bench and its two rows are in
+       the sign-off, and agreement is explained level by level in the datasheet.
+     - rows sndr and model_agreement at every corner
+   * - W2
+     - A clean-clone CI took 87 minutes on a slower machine (474 thread-minutes), and
+       the model bench adds about 160 more there.
+     - serious
+     - The calibrate bench takes its 14 offset decisions in the trim's own
+       transient instead of 14 operating points and transients (about 14% of a run),
+       and the sampling distortion deck runs with a 200 ps step cap instead of 50 ps
+       (a third of its time). Most of a calibrate run is the trim transient itself,
+       which the mended search lengthens from 49 to 67 cycles, so the aim of no more
+       thread-minutes than before the model bench was not reached. The README gives
+       the cost by bench.
+     - CI wall time and thread-minutes by bench in the README
+   * - W3
+     - The search's noise case at the weakest trim step (0.34 mV, 0.4 mV rms noise)
+       ends two codes off with seven votes a bit.
+     - moderate
+     - Two settling steps of nine votes follow the binary search, each able to move
+       the code down by one after it was raised by one. 60 votes, 67 cycles on
+       transistors. The case is unchanged and passes.
+     - row logic_bench; rows calibration and residual_offset at every corner
+   * - W4
+     - The model's comparator noise was .noise over the output pole (55 to 65 uV),
+       known to be low.
+     - moderate
+     - The model bench measures the first stage's integration window at each corner
+       (common mode from 0.85 VDD to the inverters' switching point, the window of
+       every bit after the first) and weights the input-referred spectrum by its sinc
+       squared. The estimate is stated as one.
+     - ``model.comparator_noise_uv`` and ``model.comparator_window_ns``, row sndr
+   * - W5
+     - The flow's only slack figure reads exactly 0.000 ns from the capture gate
+       latch borrowing time.
+     - moderate
+     - The flow also prints the worst setup and hold slack of the paths into
+       flip-flops alone, with a row of its own.
+     - ``flow.flop_slack_ns``, row logic_flop_slack
+   * - W6
+     - The DAC's settling margin at ss_cold comes partly from the drawn clock node's
+       wiring delay: on the schematic core the settle bench's DAC residue read 0.37
+       to 0.67 LSB against 0.25.
+     - moderate
+     - Not mended. The datasheet states that any change to the clock node, its
+       wiring or the drivers reruns the settle bench at every corner before it
+       lands.
+     - row dac_residue at every corner on the drawn core

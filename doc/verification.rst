@@ -248,17 +248,16 @@ As before, the only moves follow a trim code that sits on a code boundary. The t
 sets ran side by side with other simulations at different priorities, so their run
 times (50 to 60 minutes each) do not measure the speed-up.
 
-Model bench
------------
+Model bench on the schematic core
+---------------------------------
 
-The model bench (``python3 -m khuta.model_bench``) ran once at each sign-off corner
-inside the CI run of commit 8a400ea, whose configuration listed the converter as a
-cell for it. The sign-off gives such a command the schematic of its cell, so the
-comparator, trim bank and clock node were schematics here, not the drawn core. The
-same listing took the drawn core away from the deck benches of that run (the settle
-bench's DAC residue read 0.37 to 0.67 LSB), so the bench was taken out of the
-sign-off again in commit 6138645 and these figures are the only ones. Each corner
-took about 10 minutes of wall time, with the converter run beside the block runs.
+Before the model bench was given the converter's leaf blocks, it ran once at each
+sign-off corner inside the CI run of commit 8a400ea, whose configuration listed the
+converter as a cell for it. The sign-off gives such a command the schematic of its
+cell, so the comparator, trim bank and clock node were schematics in that run, not
+the drawn core, and the same listing took the drawn core away from the deck benches.
+The model bench now runs in every sign-off on the drawn core, and the datasheet gives
+its figures. The run on the schematic core is kept here for comparison.
 
 .. list-table::
    :header-rows: 1
@@ -328,15 +327,99 @@ took about 10 minutes of wall time, with the converter run beside the block runs
      - 232
      - 387
 
-The noise in the model is a seeded draw sized from .noise, so SNDR is an estimate,
-since ngspice has no periodic noise analysis. The comparator's figure integrates its
-first stage over the output pole and is known to be low. With 200 uV instead, the
-model gives 60.8 dB at tt. The transistor converter with CALEN low reaches 1.72 LSB
-of integral code error at ss_cold on the schematic core, with bit periods well below
-the drawn core's 3.5 to 4.5 ns, and that sets the 2 LSB of agreement there. 
+The comparator's noise in that run was .noise over the first stage's output pole. The
+transistor converter with CALEN low reached 1.72 LSB of integral code error at
+ss_cold on the schematic core, with bit periods well below the drawn core's 3.5 to
+4.5 ns, and that set the 2 LSB of agreement there.
 
 The planted C7 half-short (one unit too few in a half of C7) was run once through
 the DAC block run at tt on the same netlist, with the other parameters of the tt run
 above: the model then gives 52.4 dB SNDR (61.3 dB without it), 56.8 dB SFDR and
 1.69 LSB of integral code error. The DAC step row catches the same slip at every
 corner (1.01 LSB against at most 0.5).
+
+Search with settling steps
+--------------------------
+
+The mended search (six bits of seven votes, then two settling steps of nine) was run
+in the search's bench on 300 seed sets of the noise case at the weakest trim step
+besides the committed one, on a scratch copy of the bench. 6 of the 6,000 searches
+ended two codes from the ideal, against 48 of 6,000 with seven votes a bit and no
+settling steps, close to the 0.45% and 3% a search worked out from the vote
+statistics. Moving the settling majority to 4 or 6 of 9 on scratch copies made both
+majority cases of the bench fail, so the bench covers the settling steps. The
+calibrate bench then ran once at tt, ss_cold and ff_hot with the nominal devices: 67
+cycles, 60 decisions for 60 votes, trim code 32, 31 and 32.
+
+Calibrate bench in one transient
+--------------------------------
+
+The calibrate bench's offset bisection moved into the trim's own transient. Before
+the change, a run at tt took 348 s of one thread: 229 s for the trim transient of 49
+cycles, 76 s for the 14 short transients and 43 s to load the deck and expand it
+again after each reset. After it, 300 s. Old and new benches were run on the same
+netlists with the 42-vote search:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Trim figures (cycles, decisions, periods, code)
+     - residual_mv, old and new
+     - untrimmed_mv, old and new
+   * - tt
+     - 49, 42, 42, 32 in both
+     - 0.094, -0.031
+     - 0.125, -0.125
+   * - ss_cold
+     - 49, 42, 42, 32 in both
+     - -0.031, -0.031
+     - -0.125, -0.125
+   * - ff_hot
+     - 49, 42, 42, 32 in both
+     - 0.094, -0.031
+     - 0.125, -0.125
+   * - tt, sample 1
+     - 49, 42, 42, 30 in both
+     - -0.031, -0.094
+     - 0.375, 0.375
+   * - tt, sample 2
+     - 49, 42, 42, 27 in both
+     - -0.219, -0.281
+     - 1.625, 1.625
+   * - tt, sample 3
+     - 49, 42, 42, 29 in both
+     - -0.156, -0.219
+     - 0.875, 0.625
+
+The offsets move by one or two steps of their resolution (0.0625 and 0.25 mV) where
+they move. In a bisection at code 32 the first decision at 0 mV after an operating
+point gave 0, and every later clocked decision at 0 mV gave 1, also right after
+decisions of the other sign, so the old bench read the comparator coming out of a DC
+operating point. A 1 ns instead of 5 ns step cap gave the same figures. No mismatch
+samples were compared at ss_cold or ff_hot.
+
+Step cap of the sampling distortion deck
+----------------------------------------
+
+At tt on the drawn core's netlist the sampling distortion deck gave hd3 of
+5.27e-5 per V2 with a 50 ps step cap (11 minutes of one thread beside other runs),
+5.37e-5 with 200 ps (3.5 minutes) and 5.59e-5 with 1 ns (1.7 minutes). The held
+samples moved by at most 16 uV. The deck now runs with 200 ps. A third harmonic of
+this size lies near -98 dBc at full scale and does not move the SNDR.
+
+Comparator noise window
+-----------------------
+
+The window deck gives two windows at each corner. From CKC rising to the first-stage
+common mode falling through the switching point of its inverters (the first bit,
+from a full precharge) it is 0.77, 0.94 and 0.68 ns at tt, ss_cold and ff_hot. From
+0.85 VDD, where the ready detector releases every later bit, it is 0.39, 0.48 and
+0.35 ns. The noise over the long window is 150, 122 and 174 uV, and over the short
+one 201, 160 and 233 uV (analog block run alone on the sign-off's netlists; the
+output-pole figure was 60, 55 and 65 uV). The model takes the short window, which
+is the worse case and the one of the late bits that resolve the smallest residues.
+With the three figures at tt the model gave 61.40, 61.13 and 60.89 dB of SNDR. The
+short window ignores the tail's turn-on and the precharge that goes on through the
+clock buffer's delay, so it errs toward more noise.
+
