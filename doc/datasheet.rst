@@ -85,7 +85,7 @@ Operation
 Performance
 -----------
 
-Figures from the CI run of commit 6138645 (`signoff run` of the converter and of the
+Figures from the CI run of commit 5a7cdcb (`signoff run` of the converter and of the
 drawn core), all from transistors. The comparator, trim bank and clock node are
 simulated from their extracted layout, with capacitance only (marked extracted), and
 every other block from its schematic. The model's figures follow in their own table.
@@ -93,7 +93,7 @@ every other block from its schematic. The model's figures follow in their own ta
 .. list-table::
    :header-rows: 1
 
-   * - Parameter
+   * - Parameter (transistors, drawn core extracted)
      - tt
      - ss_cold
      - ff_hot
@@ -119,8 +119,8 @@ every other block from its schematic. The model's figures follow in their own ta
      - 1.015
      - at least 1.01
    * - Timing margin, DONE to next track (ns)
-     - 36.0
-     - 16.6
+     - 36.2
+     - 15.6
      - 44.5
      - at least 10
    * - Power at 10 MS/s, VDD and VREF (uW)
@@ -128,40 +128,50 @@ every other block from its schematic. The model's figures follow in their own ta
      - 330
      - 547
      - 500 (tt)
-   * - Comparator decision at 1 mV (ns), comparator bench
+   * - of which from VDD (uW)
+     - 382
+     - 295
+     - 521
+     - -
+   * - of which from VREF (uW)
+     - 30
+     - 35
+     - 26
+     - -
+   * - Comparator decision at 1 mV (ns), comparator bench (extracted)
      - 1.26
      - 1.73
      - 1.03
      - 3
-   * - Comparator decision at 1 mV (ns), drawn clock node
+   * - Comparator decision at 1 mV (ns), drawn clock node (extracted)
      - 1.33
      - 1.82
      - 1.09
      - 3
    * - Residual offset after trim, 10 samples (mV)
-     - within -0.47 to -0.03
-     - within -0.28 to 0.22
-     - within -0.28 to 0.03
+     - within -0.47 to -0.09
+     - within -0.34 to -0.03
+     - within -0.41 to -0.03
      - +/-1
    * - Offset before trim, mean and sigma of 10 samples (mV)
-     - -0.33, 1.37
-     - -0.40, 1.10
-     - -0.12, 1.58
+     - -0.35, 1.34
+     - -0.55, 1.09
+     - -0.30, 1.55
      - 3 sigma within +/-9
-   * - Trim half range (mV)
+   * - Trim half range (mV, extracted)
      - 14.24
      - 9.48
      - 17.05
      - at least 9
-   * - Largest trim step (mV)
+   * - Largest trim step (mV, extracted)
      - 0.51
      - 0.34
      - 0.63
      - at most 0.7
    * - Cycles from reset release to CALDONE
-     - 49
-     - 49
-     - 49
+     - 67
+     - 67
+     - 67
      - 80
    * - DAC residue owed at a comparator edge (LSB)
      - 0.14
@@ -196,11 +206,15 @@ every other block from its schematic. The model's figures follow in their own ta
 
 The power rose from 227 uW on the schematic of the first cut to 412 uW at tt with the
 drawn core, the larger clock buffer, comparator and trim units, and the staged boost
-of the sampling switches. It is inside the 500 uW row, which applies at tt. At 20 MS/s
-the converter no longer completes its conversions at tt (0 of 32 levels), since the
-drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (CKC rising edges in the
-convert run at tt of the same CI run). That stretch row was met
-on the schematic of the first cut.
+of the sampling switches. It is inside the 500 uW row, which applies at tt. The
+supplies' shares are printed by the convert bench beside their sum. At 20 MS/s the
+converter no longer completes its conversions at tt (0 of 32 levels, 817 uW), since
+the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt. That stretch row was
+met on the schematic of the first cut.
+
+The residual offsets of all 30 samples and of the three nominal runs (-0.03 mV at each
+corner) lie below zero, each within about one trim step; the offset bisection reads
+in steps of 1/16 mV.
 
 The DAC's settling margin at ss_cold depends on the drawn clock node's wiring delay:
 with the schematic core in its place the DAC residue at a comparator edge reads 0.37
@@ -208,64 +222,140 @@ to 0.67 LSB against the 0.25 LSB row. Any change to the clock node, its wiring o
 DAC drivers must rerun the settle bench at every corner before it lands.
 
 D[9:0] is valid from DONE rising until the bit cells clear at the next CLK rising
-edge, at least the timing margin above (16.6 ns at ss_cold).
+edge, at least the timing margin above (15.6 ns at ss_cold).
 
 .. image:: inl.png
 
-Integral code error over the 32 DC levels (convert bench, CI run of commit 6138645).
+Integral code error over the 32 DC levels (convert bench, CI run of commit 5a7cdcb).
+
+Start-up search logic
+---------------------
+
+The search (``rtl/khuta_cal.sv``) passes its self-checking bench around the model's
+comparator (20 cases, no failure) and the reset test in Icarus (no unknown output).
+The stock OpenROAD flow on the standard cells gives, with a 5% derate (CI run of
+commit 5a7cdcb):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slack (ns)
+     - slow, setup
+     - slow, hold
+     - fast, setup
+     - fast, hold
+   * - every path (the capture gates' latches borrow time)
+     - 0.000
+     - 0.641
+     - 0.000
+     - 0.153
+   * - paths into flip-flops alone
+     - 0.588
+     - 0.641
+     - 0.130
+     - 0.153
+
+The worst slack of every path reads exactly 0.000 ns because the hand-built clock
+gates' latches borrow time; the flip-flop paths alone keep 0.130 ns of setup slack
+at the fast corner, their worst. The routed flow has no violation.
 
 Model
 -----
 
 The real-number model (``model/khuta_model.sv``) takes its parameters from block runs
-at each corner: the DAC's steps with their real top-plate load and the sampling gain,
-the comparator's threshold at each trim code, its noise and the sample's kT/C noise
-from .noise, the sampling distortion from a transient of the switches, and the bit
-periods, VREF error and power from a converter run with CALEN low. The model bench is
-not in the sign-off yet, because the sign-off gives its command the schematic core
-(see Verification outside CI, Model bench). Its one run, on the schematic core, gave:
+at each corner in the same sign-off run: the DAC's steps with their real top-plate
+load and the sampling gain, the steps' mismatch from five fixed seeds, the
+comparator's threshold at each trim code, its input-referred noise from .noise on the
+first stage weighted over its integration window, the sample's kT/C noise from .noise,
+the sampling distortion from a transient of the switches, and the bit periods, VREF
+error and power from a converter run with CALEN low on the extracted core. The model
+runs the start-up search itself. Its noise is a seeded draw sized from .noise, and
+ngspice has no periodic noise analysis, so SNDR is an estimate.
 
 .. list-table::
    :header-rows: 1
 
-   * - Parameter (model, schematic core, CI run of commit 8a400ea)
+   * - Parameter (model bench, CI run of commit 5a7cdcb)
      - tt
      - ss_cold
      - ff_hot
      - Limit
-   * - SNDR, 2 Vpp at 4.98 MHz (dB)
-     - 61.3
-     - 61.3
-     - 61.2
+   * - SNDR, 2 Vpp at 4.98 MHz, 1,024 samples (dB)
+     - 60.86
+     - 61.20
+     - 60.65
      - at least 54
    * - SFDR (dB)
-     - 82.9
-     - 82.6
-     - 82.8
+     - 83.6
+     - 82.1
+     - 81.3
      - -
    * - ENOB (bits)
-     - 9.90
-     - 9.89
-     - 9.88
+     - 9.82
+     - 9.87
+     - 9.78
      - -
    * - Walden figure of merit (fJ a step)
-     - 30.4
-     - 24.5
-     - 41.0
+     - 45.7
+     - 35.1
+     - 62.1
+     - -
+   * - Power of the model bench's converter run (uW)
+     - 412
+     - 330
+     - 547
      - -
    * - Model code against transistors, 32 levels (LSB)
      - 1
-     - 2
      - 1
-     - at most 1 (missed at ss_cold)
+     - 1
+     - at most 1
+   * - Model INL over the 32 levels (LSB)
+     - 0.49
+     - 0.50
+     - 0.54
+     - -
+   * - Comparator noise over its window (uV rms)
+     - 201
+     - 160
+     - 233
+     - -
+   * - Comparator integration window (ns)
+     - 0.39
+     - 0.48
+     - 0.35
+     - -
+   * - Comparator noise over its output pole (uV rms, for comparison)
+     - 60
+     - 55
+     - 65
+     - -
+   * - kT/C noise of the sample (uV rms)
+     - 51
+     - 40
+     - 63
+     - -
 
-Its noise is a seeded draw sized from .noise, so SNDR is an estimate. The
-comparator's share is known to be low (67 uV at tt). A hand estimate over its 0.5 ns
-integration window is about 200 uV, with which the model gives 60.8 dB at tt.
+The window is the time for the first stage's common mode to fall from 0.85 VDD,
+where the ready detector releases every bit after the first, to its inverters'
+switching point. The first bit integrates from a full precharge, about twice as long,
+which would lower its noise; the shorter window is taken for every bit.
+
+Agreement sits at its 1 LSB limit at every corner. The one-code differences are 14 of
+32 levels at tt, 15 at ss_cold and 19 at ff_hot, and in every one the model's code is
+one nearer mid scale than the transistors': below mid the model reads one higher,
+above mid one lower. A fit of the model's codes against the transistors' gives a
+slope of 0.9983, 0.9984 and 0.9980: the model's gain is 0.16 to 0.20% below the
+transistors', 0.8 to 1.0 LSB at the +/-0.95 V levels, with no offset beyond 0.16 LSB.
+They are code-edge cases in that the input would have to move by 0.05 to 0.70 LSB at
+tt and ss_cold for the model to give the transistors' code, but at ff_hot one level
+(+0.766 V) needs 0.95 LSB, so the agreement there has almost no margin at full scale
+(``python3 doc/agreement_edges.py`` on each corner's model bench folder of the same
+CI run).
 
 .. image:: spectrum.png
 
-The model's spectrum at tt (model bench, CI run of commit 8a400ea).
+The model's spectrum at tt (model bench, CI run of commit 5a7cdcb).
 
 Area
 ----
@@ -339,15 +429,18 @@ Trim
 ----
 
 The comparator threshold against trim code at each corner (trim bench, extracted
-core, CI run of commit 6138645):
+core, CI run of commit 5a7cdcb):
 
 .. image:: trim.png
 
 Not characterised yet
 ---------------------
 
-- SNDR and the model's agreement on the drawn core: the model bench has run once, on
-  the schematic core.
-- Power by block: not run.
+- SNDR on transistors: the specification's SNDR is the model's, with noise estimated
+  from .noise; no transistor run of a sine has been made.
+- Power by block: only the split by supply (VDD and VREF) is printed.
 - Trim drift with temperature: the trim is set at one temperature and its strength
-  scales with the input pair's overdrive; the drift has not been run.
+  scales with the input pair's overdrive; the drift after a trim at one temperature
+  has not been run.
+- The first bit's longer comparator window, which the model does not distinguish from
+  the others.

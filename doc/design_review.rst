@@ -63,8 +63,9 @@ it. A figure named here is printed by the bench before the dot.
        through an NMOS detector, and the drivers are LVT PMOS sized at ss_cold.
        C0's path opens on bit 1's capture, because a one-unit step settles in
        picoseconds.
-     - ``convert.inl_max_lsb`` at ss_cold (6.7 LSB in the first sign-off run,
-       still open); the residue figure itself is not built yet (pending)
+     - ``convert.inl_max_lsb`` at ss_cold (6.7 LSB in the first sign-off run, 0.59
+       LSB in the CI run of commit 5a7cdcb); the residue figure is row dac_residue
+       (0.08 to 0.15 LSB in that run)
    * - R7
      - VREF droop at the worst step exceeds 0.25 LSB.
      - moderate
@@ -120,6 +121,9 @@ it. A figure named here is printed by the bench before the dot.
        the project's own until the extracted core is loaded into the convert and
        comparator benches.
      - ``timing_extracted`` and ``decision_time_extracted`` in the pending list
+       until the core was drawn; since then rows timing and decision_time are judged
+       with the extracted core and the two pending rows are gone (CI run of commit
+       5a7cdcb)
    * - S3
      - Nothing checks that the trim range covers three sigma at every corner.
      - moderate
@@ -260,7 +264,8 @@ it. A figure named here is printed by the bench before the dot.
        bank and clock node come extracted, and its converter deck includes the
        sequencer and the top level after them. The bench and its two rows are in
        the sign-off, and agreement is explained level by level in the datasheet.
-     - rows sndr and model_agreement at every corner
+     - rows sndr (60.65 to 61.20 dB) and model_agreement (1 LSB at every corner),
+       CI run of commit 5a7cdcb
    * - W2
      - A clean-clone CI took 87 minutes on a slower machine (474 thread-minutes), and
        the model bench adds about 160 more there.
@@ -270,9 +275,13 @@ it. A figure named here is printed by the bench before the dot.
        and the sampling distortion deck runs with a 200 ps step cap instead of 50 ps
        (a third of its time). Most of a calibrate run is the trim transient itself,
        which the mended search lengthens from 49 to 67 cycles, so the aim of no more
-       thread-minutes than before the model bench was not reached. The README gives
-       the cost by bench.
-     - CI wall time and thread-minutes by bench in the README
+       thread-minutes than before the model bench was not reached: the model bench's
+       67 thread-minutes exceed the 14% of the calibrate runs that the cut saves
+       (no run without the model bench was made on the same machine). On 2 cores CI
+       would sit near or beyond its 120 minutes (an estimate). The README gives the
+       cost by bench.
+     - CI run of commit 5a7cdcb: 41 minutes on 8 cores, 291 thread-minutes, of
+       which the model bench 67 and calibrate 101; by bench in the README
    * - W3
      - The search's noise case at the weakest trim step (0.34 mV, 0.4 mV rms noise)
        ends two codes off with seven votes a bit.
@@ -280,7 +289,9 @@ it. A figure named here is printed by the bench before the dot.
      - Two settling steps of nine votes follow the binary search, each able to move
        the code down by one after it was raised by one. 60 votes, 67 cycles on
        transistors. The case is unchanged and passes.
-     - row logic_bench; rows calibration and residual_offset at every corner
+     - row logic_bench (0 failures, noise_weak worst code error 1); calibration 67
+       cycles and residual_offset -0.47 to -0.03 mV at every corner, CI run of
+       commit 5a7cdcb
    * - W4
      - The model's comparator noise was .noise over the output pole (55 to 65 uV),
        known to be low.
@@ -289,14 +300,16 @@ it. A figure named here is printed by the bench before the dot.
        (common mode from 0.85 VDD to the inverters' switching point, the window of
        every bit after the first) and weights the input-referred spectrum by its sinc
        squared. The estimate is stated as one.
-     - ``model.comparator_noise_uv`` and ``model.comparator_window_ns``, row sndr
+     - ``model.comparator_noise_uv`` 201, 160 and 233 uV over windows of 0.39, 0.48
+       and 0.35 ns (tt, ss_cold, ff_hot), row sndr, CI run of commit 5a7cdcb
    * - W5
      - The flow's only slack figure reads exactly 0.000 ns from the capture gate
        latch borrowing time.
      - moderate
      - The flow also prints the worst setup and hold slack of the paths into
        flip-flops alone, with a row of its own.
-     - ``flow.flop_slack_ns``, row logic_flop_slack
+     - ``flow.flop_slack_ns`` 0.130 ns beside ``flow.worst_slack_ns`` 0.000 ns, row
+       logic_flop_slack, CI run of commit 5a7cdcb
    * - W6
      - The DAC's settling margin at ss_cold comes partly from the drawn clock node's
        wiring delay: on the schematic core the settle bench's DAC residue read 0.37
@@ -305,4 +318,5 @@ it. A figure named here is printed by the bench before the dot.
      - Not mended. The datasheet states that any change to the clock node, its
        wiring or the drivers reruns the settle bench at every corner before it
        lands.
-     - row dac_residue at every corner on the drawn core
+     - row dac_residue at every corner on the drawn core (0.08 to 0.15 LSB, CI run of
+       commit 5a7cdcb)

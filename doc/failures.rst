@@ -399,6 +399,8 @@ first-stage common mode to fall from 0.85 VDD (where the ready detector releases
 every bit after the first) to its inverters' switching point, and weights the
 input-referred spectrum by the window's sinc squared. The window from a full
 precharge, which only the first bit has, is about twice as long and was not taken.
-The estimate is 2.5 to 3.5 times the old figure, and the model's SNDR at tt fell by
-about 0.5 dB.
+The estimate is 2.9 to 3.6 times the old figure (201, 160 and 233 uV at tt, ss_cold
+and ff_hot against 60, 55 and 65 uV, CI run of commit 5a7cdcb), and the model's SNDR
+at tt fell by 0.5 dB (61.40 to 60.86 dB, the first from a run of the model bench at tt
+alone before the change).
 

@@ -40,10 +40,18 @@ def bench_of(folder, root):
     return parts[0]
 
 
+def folder_span(folder):
+    """Wall-clock start and end of one run folder: its deck or command line to its last log."""
+    start = folder / ("run.sp" if (folder / "run.sp").is_file() else "command.log.cmd")
+    ends = [path.stat().st_mtime for path in folder.rglob("*.log") if path.is_file()]
+    return start.stat().st_mtime, max(ends)
+
+
 def costs(root):
     totals = defaultdict(float)
     runs = defaultdict(int)
     longest = defaultdict(float)
+    spans = {}
     for marker in list(root.rglob("run.sp")) + list(root.rglob("command.log.cmd")):
         folder = marker.parent
         if marker.name == "command.log.cmd" and (folder / "run.sp").is_file():
@@ -55,11 +63,14 @@ def costs(root):
         totals[bench] += seconds
         runs[bench] += 1
         longest[bench] = max(longest[bench], seconds)
-    return totals, runs, longest
+        start, end = folder_span(folder)
+        first, last = spans.get(bench, (start, end))
+        spans[bench] = (min(first, start), max(last, end))
+    return totals, runs, longest, spans
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 doc/run_cost.py", description="Thread-minutes by bench of a sign-off run, from the times of its run folders.")
+    parser = argparse.ArgumentParser(prog="python3 doc/run_cost.py", description="Thread-minutes by bench of a sign-off run, and the wall-clock span of each bench from the first run's start, from the times of its run folders.")
     parser.add_argument("folders", nargs="+", type=Path, help="sign-off run folders, e.g. build/signoff/khuta")
     arguments = parser.parse_args(argv)
     found = False
@@ -67,11 +78,16 @@ def main(argv=None):
         if not root.is_dir():
             print(f"run_cost: no folder {root}", file=sys.stderr)
             return 1
-        totals, runs, longest = costs(root)
+        totals, runs, longest, spans = costs(root)
+        if not totals:
+            continue
+        origin = min(start for start, _ in spans.values())
         for bench in sorted(totals, key=totals.get, reverse=True):
             found = True
+            first, last = spans[bench]
             print(f"{root} {bench}: {totals[bench] / 60:.1f} thread-minutes in {runs[bench]} runs, "
-                  f"longest {longest[bench] / 60:.1f}")
+                  f"longest {longest[bench] / 60:.1f}, wall from minute {(first - origin) / 60:.1f} "
+                  f"to {(last - origin) / 60:.1f}")
         print(f"{root} total: {sum(totals.values()) / 60:.1f} thread-minutes")
     if not found:
         print("run_cost: no finished run found", file=sys.stderr)

@@ -423,3 +423,16 @@ With the three figures at tt the model gave 61.40, 61.13 and 60.89 dB of SNDR. T
 short window ignores the tail's turn-on and the precharge that goes on through the
 clock buffer's delay, so it errs toward more noise.
 
+
+CI cost
+-------
+
+The CI run of commit 5a7cdcb on this machine's 8 cores took 291 thread-minutes
+(README, Use). To judge a machine with fewer cores, the calibrate bench was run once
+more at tt on the same clone with nothing else running (`signoff sim
+signoff/khuta.toml calibrate --corner tt --samples 0`): its deck took 157 s, against
+207 s for the same run inside the CI run, so a thread here runs about 1.3 times faster
+when the machine is quiet. On 2 cores of this machine's speed the 291 thread-minutes
+of both sign-offs would take about 110 minutes at the quiet speed and about 146 at the
+loaded one, so CI would sit near or beyond its 120 minutes there; on a slower 2-core
+machine it would not fit. This was estimated, not run on 2 cores.

@@ -24,35 +24,37 @@ comparator offset at every reset release.
 ## Results
 
 The tables below are the sign-off's own tables (spec/table.md) from the CI run of
-commit 6138645: `.ci/run` on a clean clone beside the shared lock, with an empty
-HOME. It ended in `SIGNOFF OPEN` for the converter, with every failing row listed in
-`signoff/pending` and its three planted faults caught, and in `SIGNOFF PASS` for the
-drawn core, with its layout fault caught by LVS.
+commit 5a7cdcb: `.ci/run` on a clean clone beside the shared lock, with an empty
+HOME, exit 0 in 41 minutes on 8 cores. It ended in `SIGNOFF OPEN` for the converter,
+with 35 of its 36 rows met and the one failing row (bootstrap_stress, out of reach)
+listed in `signoff/pending`, and its three planted faults caught; and in
+`SIGNOFF PASS` for the drawn core, with its layout fault caught by LVS. Commits after
+5a7cdcb change documents and the scripts under `doc/` only.
 
 The comparator, trim bank and clock node are simulated from their extracted layout in
-every bench that uses them. The sign-off writes "on the schematic" for a bench whose
-deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and timing
-block are not drawn). The model's rows (SNDR and agreement) are not measured in this
-run: the model bench is not in the sign-off yet, and its one run, on the schematic
-core, is recorded in Verification outside CI (61.2 to 61.3 dB SNDR, agreement 1, 2
-and 1 LSB at tt, ss_cold and ff_hot).
+every bench that uses them, the model bench's converter run included (its `cell` lists
+the converter's 20 leaf blocks). The sign-off writes "on the schematic" for a bench
+whose deck also holds schematic blocks (the DAC, drivers, bit cells, bootstrap and
+timing block are not drawn). The model's two rows are the model bench's: its
+parameters come from block runs at each corner in the same run, and its noise is a
+seeded draw sized from .noise, so SNDR is an estimate.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
 | 32 DC levels across full scale convert completely, with rising codes (transistors) | at least 32 | 32 | levels | tt | 32 | 32 | met on the schematic |
-| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 16.625 | ns | ss_cold | 16.625 | 44.532 | met on the schematic |
+| last bit settled before the next track phase (extracted core, transistors) | at least 10 | 15.641 | ns | ss_cold | 15.641 | 44.518 | met on the schematic |
 | integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 1.5 | 0.5625 | LSB | tt | 0.5625 | 0.5625 | met on the schematic |
 | integral code error after trim over 32 DC levels, best-fit gain and offset removed (transistors) | at most 2 | 0.6848 | LSB | ff_hot | 0.5625 | 0.6848 | met on the schematic |
-| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.46875 | mV | tt sample 4 | -0.46875 | 0.21875 | met on the schematic |
-| power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 49 | cycles | tt | 49 | 49 | met on the schematic |
+| comparator offset after the power-up trim (transistors, fixed-seed mismatch) | at least -1, at most 1 | -0.46875 | mV | tt sample 4 | -0.46875 | -0.03125 | met on the schematic |
+| power-up trim complete after reset release (comparator, trim bank and logic, transistors) | at most 80 | 67 | cycles | tt | 67 | 67 | met on the schematic |
 | comparator decision at 1 mV input (extracted) | at most 3 | 1.7284 | ns | ss_cold | 1.0263 | 1.7284 | met |
-| power at 10 MS/s from supply and reference (transistors) | at most 500 | 412.04 | uW | tt | 412.04 | 412.04 | met on the schematic |
-| SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 |  | dB |  |  |  | not measured |
-| model code against the transistors at each of the 32 DC levels | at most 1 |  | LSB |  |  |  | not measured |
+| power at 10 MS/s from supply and reference (transistors) | at most 500 | 411.83 | uW | tt | 411.83 | 411.83 | met on the schematic |
+| SNDR for a near-Nyquist full-scale sine, noise estimated from .noise (model) | at least 54 | 60.648 | dB | ff_hot | 60.648 | 61.204 | met on the schematic |
+| model code against the transistors at each of the 32 DC levels | at most 1 | 1 | LSB | tt | 1 | 1 | met on the schematic |
 | 20 MS/s, every conversion complete (transistors) | at least 32 | 0 | levels | tt fs=20000000.0 | 0 | 0 | missed on the schematic (stretch) |
-| SNDR for a near-Nyquist full-scale sine (model) | at least 57 |  | dB |  |  |  | not measured (stretch) |
-| self-checking bench of the start-up search around the model | at most 0 | 1 | checks | tt | 1 | 1 | missed |
+| SNDR for a near-Nyquist full-scale sine (model) | at least 57 | 60.648 | dB | ff_hot | 60.648 | 61.204 | met on the schematic (stretch) |
+| self-checking bench of the start-up search around the model | at most 0 | 0 | checks | tt | 0 | 0 | met |
 | reset test in Icarus: no unknown output after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | worst setup and hold slack at the slow and fast Liberty corners with a 5% derate | at least 0 | 0 | ns | tt | 0 | 0 | met |
 | routed with no violation in the stock OpenROAD flow | at most 0 | 0 | markers | tt | 0 | 0 | met |
@@ -61,9 +63,9 @@ and 1 LSB at tt, ss_cold and ff_hot).
 | trim half range, the smaller of the two sides | at least 9 | 9.4756 | mV | ss_cold | 9.4756 | 17.051 | met |
 | largest offset step between adjacent trim codes | at most 0.7 | 0.62695 | mV | ff_hot | 0.33789 | 0.62695 | met |
 | offset threshold rises with the trim code over all 64 codes | at least 1 | 1 | flag | tt | 1 | 1 | met |
-| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -4.8684 | mV | ff_hot, 3sigma of 10 samples | -4.8684 | 4.6184 | met on the schematic |
+| comparator offset before the trim, 3 sigma over fixed-seed mismatch, inside the trim half range | at least -9, at most 9 | -4.9509 | mV | ff_hot, 3sigma of 10 samples | -4.9509 | 4.3509 | met on the schematic |
 | every run of the offset bisection got a comparator decision | at least 1 | 1 | flag | tt | 1 | 1 | met on the schematic |
-| one decision for each of the 42 votes of the search, no period lost or doubled | at least 42, at most 42 | 42 | decisions | tt | 42 | 42 | met on the schematic |
+| one decision for each of the 60 votes of the search (six bits of seven and two settling steps of nine), no period lost or doubled | at least 60, at most 60 | 60 | decisions | tt | 60 | 60 | met on the schematic |
 | DAC residue still owed by the bottom plates at each comparator clock edge after a DAC step | at most 0.25 | 0.1513 | LSB | ff_hot | 0.0803 | 0.1513 | met on the schematic |
 | residue still owed at the MSB edge beyond a tenth of the residue, which the returning tracking units may take | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | charge left by the input-tracking units off their own input at the sampling instant | at most 0.25 | 0 | LSB | tt | 0 | 0 | met on the schematic |
@@ -71,11 +73,12 @@ and 1 LSB at tt, ss_cold and ff_hot).
 | one START and ten comparator clocks in every conversion of the settle bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | one START and ten comparator clocks in every conversion of the convert bench | at most 0 | 0 | clocks | tt | 0 | 0 | met on the schematic |
 | differential input that maps to the last code, so that a 2 Vpp sine does not clip | at least 1.01 | 1.0148 | V | ff_hot | 1.0148 | 1.0324 | met on the schematic |
-| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6514 | V | ff_hot | 1.4183 | 1.6514 | met on the schematic |
+| largest gate-to-source difference of the sampling switches | at most 1.98 | 1.6514 | V | ff_hot | 1.4178 | 1.6514 | met on the schematic |
 | largest gate-to-drain difference of the sampling switches | at most 1.98 | 1.6655 | V | ff_hot | 1.4065 | 1.6655 | met on the schematic |
 | largest gate, drain and source difference over every device of the sampling switches and the START inverters | at most 1.98 | 2.1015 | V | ff_hot | 1.7635 | 2.1015 | missed on the schematic |
 | largest step of C7 to C0 off its binary share of the step of C8, in codes at the top plates | at most 0.5 | 0.012693 | LSB | ff_hot | 0.0080383 | 0.012693 | met on the schematic |
 | largest drain-to-source difference of the gate-sense devices | at most 1.98 | 1.1165 | V | ss_cold | 0.99349 | 1.1165 | met on the schematic |
+| worst setup and hold slack of the paths into flip-flops alone, at the slow and fast Liberty corners with a 5% derate | at least 0 | 0.13 | ns | tt | 0.13 | 0.13 | met |
 
 Drawn core (`signoff/core.toml`, kind analog):
 
@@ -83,26 +86,35 @@ Drawn core (`signoff/core.toml`, kind analog):
 |---|---|---|---|---|---|---|---|
 | comparator decision at 1 mV input, with its trim bank at mid code and the clock node loading it (extracted core) | at most 3 | 1.8205 | ns | ss_cold | 1.0893 | 1.8205 | met |
 
-The misses and the parts not built yet are listed in `signoff/pending`:
+The model bench printed, at tt, ss_cold and ff_hot: SNDR 60.86, 61.20 and 60.65 dB,
+SFDR 83.6, 82.1 and 81.3 dB, ENOB 9.82, 9.87 and 9.78 bits, agreement 1, 1 and 1 LSB,
+the model's INL over the 32 levels 0.49, 0.50 and 0.54 LSB, and a Walden figure of
+merit of 45.7, 35.1 and 62.1 fJ a step with the power of its own converter run (412,
+330 and 547 uW). The comparator noise it used is 201, 160 and 233 uV rms over the
+first stage's integration window (0.39, 0.48 and 0.35 ns), and the kT/C noise 51, 40
+and 63 uV. The datasheet says where the agreement's one-code differences fall.
+
+The flow prints two slack figures: the worst setup and hold slack of all paths,
+0.000 ns, which comes from the capture gates' latches borrowing time, and that of the
+paths into flip-flops alone, 0.130 ns (fast corner, setup); violations 0.
+
+The one pending row and the project's own open item are listed in `signoff/pending`:
 - the stress on the START inverters of the timing block at ff_hot (2.10 V against
   1.98 V), out of reach after three recorded attempts, since the limit equals the
   supply there;
-- the model's SNDR and agreement rows, because the model bench is not in the sign-off
-  (it would get the schematic core), and its agreement of 2 LSB at ss_cold;
-- the search's bench around the model, whose noise case at the weakest trim step ends
-  two codes from the ideal (a listed miss);
-- the comparator noise in the model, which is known to be low, and the calibration
-  search that did not start in two runs out of about 150 outside CI.
+- the calibration search that did not start in two runs out of about 150 outside CI,
+  whose cause has not been found (it did not recur in the 33 calibrate runs of this CI
+  run).
 
 The 20 MS/s stretch row, met on the schematic of the first cut, is missed on the drawn
-core, whose bit period at tt is 3.5 to 4.5 ns (CKC rising edges in the convert run at
-tt of the same CI run). The runs outside CI (crossings, mismatch, solver settings, the
-model bench) are recorded in Verification outside CI.
+core, whose bit period at tt is 3.5 to 4.5 ns. The runs outside CI (crossings,
+mismatch, solver settings, block studies) are recorded in Verification outside CI.
 
 The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
 one KLayout script, `layout/khuta_core.py`, and passes DRC (KLayout and Magic) and
 LVS in `signoff run signoff/core.toml`. Its extracted netlists, with capacitance
-only, are what the convert, settle, comparator, trim and calibrate benches simulate.
+only, are what the convert, settle, comparator, trim, calibrate and model benches
+simulate.
 
 ![Drawn core: trim bank, comparator and clock node](doc/core_layout.png)
 
@@ -113,7 +125,7 @@ Two commands do everything on a machine with the tools below:
 | Command | What it does |
 |---|---|
 | `make convert` | Builds the start-up search for ngspice and the core layout, and runs the whole converter at the typical corner: the power-up trim, then 32 DC levels, printing the codes and the integral code error |
-| `make check` | The project's tests, the search's own bench and reset test, then `signoff run signoff/khuta.toml` with `signoff run signoff/core.toml` beside it |
+| `make check` | The project's tests, the search's own bench and reset test, then `signoff run signoff/khuta.toml` (every bench at its corners, the model bench among them) with `signoff run signoff/core.toml` beside it |
 
 Other targets, outside CI:
 
@@ -125,21 +137,51 @@ Other targets, outside CI:
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
 | `make plots` | Redraws the datasheet's plots (`doc/inl.png`, `doc/spectrum.png`, `doc/trim.png`) from the last sign-off run of the converter; needs matplotlib |
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
+| `python3 doc/run_cost.py build/signoff/khuta` | Thread-minutes and wall span of each bench of a sign-off run |
+| `python3 doc/agreement_edges.py build/signoff/khuta/spec/model/tt` | For each DC level where the model's code differs from the transistors', the input shift that gives the model the transistors' code (after `make model`) |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
-`make check`. On commit 6138645 it took 32 minutes of wall time on 8 cores and about
-177 thread-minutes of simulation, summed from the times of each run's deck and log.
-One DAC block run of about 1 minute ran beside it. The core sign-off (about 5 minutes)
-runs beside the converter's. The thread-minutes of the converter's benches were:
-calibrate 80 (33 runs, the longest 4 minutes), convert 60 (4 runs, the longest 17
-minutes, the 20 MS/s run), comparator 7, trim 6, settle 5, the settle fault 4, the
-DAC bench and its fault 1.4, the bootstrap bench 0.7 and the flow about 2, and the
-core bench 12. On a machine with 2 cores the run should take an estimated 95 to 110
-minutes, close to CI's 120 (not run); the calibrate bench's 33 runs are the largest
-share. The model bench, when it runs in the sign-off, adds about 10 minutes of wall
-time a corner on 2 threads. The convert deck uses KLU with `xtrtol=2`, compared with
-the default solver as recorded in Verification outside CI (Solver settings of the
-convert bench).
+`make check`. On commit 5a7cdcb it took 41 minutes of wall time on 8 cores (the
+converter's sign-off 39 minutes of it, the drawn core's 4 minutes beside it) and 291
+thread-minutes of simulation, summed from the times of each run's decks and logs by
+`python3 doc/run_cost.py build/signoff/khuta build/signoff/core`. Wall times are
+minutes from the sign-off's first run:
+
+| Bench | Runs | Thread-minutes | Longest run | Wall, from minute to minute |
+|---|---|---|---|---|
+| calibrate | 33 | 101.1 | 4.3 | 0.0 to 22.1 |
+| convert (three corners and the 20 MS/s run) | 4 | 77.7 | 23.5 | 0.0 to 35.9 |
+| model (three corners, two simulations at once in each) | 3 | 66.9 | 22.8 | 18.8 to 33.5 |
+| comparator | 13 | 10.0 | 1.0 | 18.2 to 25.5 |
+| trim | 3 | 7.3 | 2.5 | 24.9 to 27.9 |
+| settle | 3 | 5.2 | 2.2 | 25.6 to 29.1 |
+| flow | 1 | 4.6 | 4.6 | 21.0 to 25.6 |
+| bootstrap | 3 | 0.8 | 0.3 | 27.8 to 28.3 |
+| dac | 3 | 0.7 | 0.2 | 28.2 to 28.6 |
+| logic | 1 | under 0.1 | under 0.1 | 20.9 to 21.0 |
+| fault track_switch_regular_vt (settle bench) | 3 | 5.0 | 1.9 | 35.9 to 39.2 |
+| fault c7_half_short (dac bench) | 3 | 0.7 | 0.2 | 35.9 to 36.4 |
+| fault majority_threshold (logic bench) | 1 | 0.3 | 0.3 | 35.9 to 36.2 |
+| drawn core: comparator | 3 | 11.1 | 3.9 | 0.0 to 3.9 |
+
+The 20 MS/s convert run starts only when the first 10 MS/s run ends (minute 19.8),
+since its row comes late in the lock, and it sets the end of the spec check; the
+faults run after it. The model bench's minutes are those of its decks: its converter
+run (17 to 18 thread-minutes a corner) runs beside its DAC and analog block runs,
+each corner taking 13 to 15 minutes of wall time. It adds 67 thread-minutes, 23% of
+the run; the cuts made beside it (the calibrate bench's offset bisection in the trim's
+own transient, the sampling deck's step cap) did not make up for it, since a
+calibrate run is mostly the trim transient, which the mended search lengthened from 49
+to 67 cycles (see the design review, W2).
+
+On a machine with 2 cores the same 291 thread-minutes would take about 146 minutes at
+this run's speed per thread with every core busy, and about 110 at the speed of a
+quiet machine (a calibrate run took 157 s of deck time alone against 207 s inside the
+CI run; see Verification outside CI, CI cost). CI would then sit near or beyond its
+120 minutes, and on a slower 2-core machine it would not fit; this is an estimate,
+not a run. The convert deck uses KLU
+with `xtrtol=2`, compared with the default solver as recorded in Verification outside
+CI (Solver settings of the convert bench).
 
 ## Sign-off
 
