@@ -7,7 +7,7 @@ CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cap_low ff_cap_high
 CROSSING_BENCHES := comparator trim settle calibrate bootstrap
 MISMATCH_SEEDS := 3
 
-.PHONY: all convert check test signoff lock clean crossings mismatch plots
+.PHONY: all convert check test signoff lock clean crossings mismatch plots trim-drift power-blocks
 
 all: rtl
 
@@ -54,6 +54,22 @@ crossing-core:
 mismatch: rtl layout
 	@mkdir -p build/mismatch
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --samples $(MISMATCH_SEEDS) 2>&1 | tee build/mismatch/convert.log
+
+# Trim held from 27 C and read at -40 and 85 C, at tt over ten fixed mismatch seeds
+trim-drift: rtl layout
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at temp=-40,27,85 --samples 10 > build/trim-drift.log 2>&1
+	$(PYTHON) -m khuta.trim_drift build/signoff/khuta.sim.trim/spec/trim --reference 27
+
+# Power by block: each convert run of the last sign-off run again, with a 0 V source in
+# every block group's supply
+POWER_CORNERS := tt ss_cold ff_hot
+power-blocks: $(POWER_CORNERS:%=power-blocks-%)
+
+power-blocks-%:
+	@mkdir -p build/power/$*
+	$(PYTHON) -m khuta.power_blocks build/signoff/khuta/spec/convert/$* build/power/$* > build/power/$*.txt
+	@sed 's/^/$* /' build/power/$*.txt
 
 # Datasheet plots from the last sign-off run of the converter
 plots:

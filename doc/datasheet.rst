@@ -212,6 +212,59 @@ converter no longer completes its conversions at tt (0 of 32 levels, 817 uW), si
 the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt. That stretch row was
 met on the schematic of the first cut.
 
+Power by block was run with ``make power-blocks``: each convert deck of the CI run of
+commit 5a7cdcb again, with a 0 V source in the supply of each block group (a
+generated copy of the deck, ``khuta.power_blocks``), averaged over the same 32
+conversion periods as the power row. The sums of the groups equal the supply totals,
+and the totals equal the convert bench's to 0.02 uW.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block group, 10 MS/s (uW)
+     - tt
+     - ss_cold
+   * - Clock node: pulse generator, CKC buffer and the comparator clock it drives (VDD)
+     - 160.2
+     - 123.8
+   * - Comparator (VDD)
+     - 149.1
+     - 117.1
+   * - Bit cells, with the DAC driver gates they drive (VDD)
+     - 46.2
+     - 34.1
+   * - Timing block (VDD)
+     - 9.0
+     - 6.8
+   * - Bootstrapped switches (VDD)
+     - 8.1
+     - 6.2
+   * - Output buffers into 20 fF a pin (VDD)
+     - 4.8
+     - 3.8
+   * - Input-tracking switches and drivers (VDD)
+     - 4.3
+     - 3.1
+   * - Trim bank and its code inverters, calibration switch (VDD)
+     - 0.0
+     - 0.0
+   * - DAC drivers (VREF)
+     - 29.3
+     - 33.9
+   * - Input-tracking drivers (VREF)
+     - 0.9
+     - 0.7
+   * - Total
+     - 411.9
+     - 329.6
+
+The clock node and the comparator take three quarters of the power: the comparator
+is clocked ten times a conversion with its first stage precharged each time, and the
+clock node charges the comparator's clock input (CKC) and the bit cells' clock (CKCB)
+for every bit. The start-up search runs in
+d_cosim in these decks and draws no supply current here. The run at ff_hot was
+stopped unfinished (see Verification outside CI, Power by block).
+
 The residual offsets of all 30 samples and of the three nominal runs (-0.03 mV at each
 corner) lie below zero, each within about one trim step; the offset bisection reads
 in steps of 1/16 mV.
@@ -433,14 +486,51 @@ core, CI run of commit 5a7cdcb):
 
 .. image:: trim.png
 
+The trim is set once, at the temperature of the reset release. Its drift with
+temperature was run with ``make trim-drift``: the trim bench of commit 5a7cdcb at tt
+(1.8 V) at -40, 27 and 85 C on the nominal devices and ten fixed mismatch seeds, read
+by ``khuta.trim_drift``. Each sample's code is the one whose threshold lies nearest zero
+at 27 C, as the search leaves it within a step, and is then held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trim taken at 27 C, code held (tt, 1.8 V, 11 runs a temperature)
+     - -40 C
+     - 27 C
+     - 85 C
+   * - Residual offset at the held code (mV)
+     - -0.37 to +0.35
+     - -0.20 to +0.21
+     - -0.57 to +0.45
+   * - Drift from 27 C (mV)
+     - -0.38 to +0.44
+     - -
+     - -0.41 to +0.30
+   * - Drift rate (uV/K)
+     - -6.6 to +5.6
+     - -
+     - -7.1 to +5.1
+   * - Largest trim step (mV)
+     - 0.46
+     - 0.53
+     - 0.59
+
+The drift has either sign and does not follow the trim code: sample 1, trimmed at
+mid code, drifts the most, so it comes from the mismatch's own change with
+temperature more than from the trim's strength. The nominal devices move by 0.02 mV. The worst residual after drift, 0.57 mV at 85 C, stays inside the
++/-1 mV of the residual offset row, which the sign-off judges at the trim's own
+temperature only. The next reset release, or EN rising, trims again. Supply and
+process corners were not combined with the temperature sweep.
+
 Not characterised yet
 ---------------------
 
 - SNDR on transistors: the specification's SNDR is the model's, with noise estimated
   from .noise; no transistor run of a sine has been made.
-- Power by block: only the split by supply (VDD and VREF) is printed.
-- Trim drift with temperature: the trim is set at one temperature and its strength
-  scales with the input pair's overdrive; the drift after a trim at one temperature
-  has not been run.
+- Power by block at ff_hot: its run did not finish (Verification outside CI, Power by
+  block). The start-up search's own power, which needs its gates as transistors.
+- Trim drift with temperature at the slow and fast corners and over supply: only tt
+  at 1.8 V was run (Trim, above).
 - The first bit's longer comparator window, which the model does not distinguish from
   the others.

@@ -436,3 +436,50 @@ when the machine is quiet. On 2 cores of this machine's speed the 291 thread-min
 of both sign-offs would take about 110 minutes at the quiet speed and about 146 at the
 loaded one, so CI would sit near or beyond its 120 minutes there; on a slower 2-core
 machine it would not fit. This was estimated, not run on 2 cores.
+
+Trim drift with temperature
+---------------------------
+
+`make trim-drift` on a clone of commit 5a7cdcb (the trim bench unchanged since),
+with nothing else of weight running: 33 trim bench runs at tt, 1.8 V, at -40, 27 and
+85 C, nominal and ten fixed mismatch seeds, 10 minutes of wall time and 70
+thread-minutes. ``khuta.trim_drift`` printed, with the residual offset in mV at the
+code held from 27 C:
+
+.. code-block:: text
+
+   sample      code  res -40C  res +27C  res +85C  (mV at the held code)
+   nominal       30    -0.184    -0.202    -0.221
+   sample 1      32    +0.287    -0.157    -0.568
+   sample 2      32    +0.082    +0.172    +0.220
+   sample 3      30    +0.136    +0.125    +0.121
+   sample 4      31    +0.116    -0.060    -0.238
+   sample 5      32    -0.227    +0.149    +0.446
+   sample 6      27    +0.346    -0.091    -0.410
+   sample 7      33    -0.367    -0.017    +0.249
+   sample 8      30    -0.160    +0.026    +0.181
+   sample 9      28    +0.100    -0.001    -0.002
+   sample 10     35    +0.032    +0.207    +0.218
+   drift_-40C_mv: from -0.376 to +0.443, -6.62 to +5.61 uV/K
+   drift_+85C_mv: from -0.411 to +0.297, -7.09 to +5.12 uV/K
+   largest_trim_step_-40C_mv = 0.458
+   largest_trim_step_+27C_mv = 0.527
+   largest_trim_step_+85C_mv = 0.586
+
+The code is the one nearest zero at 27 C, an ideal end of the search; the search on
+transistors may end one code off it (residual_offset reads within one trim step). One
+code off moves the drift by that step's own change with temperature, about 0.07 mV
+here (largest steps of 0.46 and 0.59 mV at -40 and 85 C against 0.53 mV at 27 C).
+
+Power by block
+--------------
+
+`make power-blocks` ran on the convert decks of the CI run of commit 5a7cdcb, three at
+once with nothing else of weight running. At tt and ss_cold the supply totals equal the
+convert bench's (411.85 against 411.83 uW, 329.63 against 329.62 uW), and the groups
+add up to them exactly (datasheet, Performance). The runs took far longer than the
+same decks without the 0 V sources: ss_cold 31 minutes and tt 53, against
+23.5 and 20 minutes in the CI run under full load. The ff_hot run (18 minutes in the CI
+run) was stopped unfinished after 93 minutes of one thread. The sources change only the
+solver's path, not the circuit, and the cause of the slow steps was not looked into,
+so power by block at ff_hot is not characterised.

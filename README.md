@@ -135,6 +135,8 @@ Other targets, outside CI:
 | `make layout-png` | Redraws `doc/core_layout.png` from the GDS |
 | `make crossings` | Each block's shortest bench at the supply, temperature and passive crossings of `crossings/corners.toml` |
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
+| `make trim-drift` | The trim bench at tt at -40, 27 and 85 C over ten fixed mismatch seeds; holds each sample's trim code from 27 C and prints its residual offset at the other temperatures |
+| `make power-blocks` | Reruns each convert run of the last sign-off run (tt, ss_cold, ff_hot) with a 0 V source in the supply of every block group, and prints the power of each group from VDD and from VREF (make -j 3 runs the corners at once; a corner took 31 to 53 minutes and ff_hot did not finish in 93, see Verification outside CI) |
 | `make plots` | Redraws the datasheet's plots (`doc/inl.png`, `doc/spectrum.png`, `doc/trim.png`) from the last sign-off run of the converter; needs matplotlib |
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 | `python3 doc/run_cost.py build/signoff/khuta` | Thread-minutes and wall span of each bench of a sign-off run |
