@@ -435,7 +435,9 @@ signoff/khuta.toml calibrate --corner tt --samples 0`): its deck took 157 s, aga
 when the machine is quiet. On 2 cores of this machine's speed the 291 thread-minutes
 of both sign-offs would take about 110 minutes at the quiet speed and about 146 at the
 loaded one, so CI would sit near or beyond its 120 minutes there; on a slower 2-core
-machine it would not fit. This was estimated, not run on 2 cores.
+machine it would not fit. This was estimated, not run on 2 cores. A second CI run on
+the same machine (commit 1347d78, same figures) took 381 thread-minutes, 31% more,
+which would put 2 cores at about 145 to 190 minutes.
 
 Trim drift with temperature
 ---------------------------
