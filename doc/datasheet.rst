@@ -204,12 +204,13 @@ every other block from its schematic. The model's figures follow in their own ta
      - 0.013
      - at most 0.5
 
-The power rose from 227 uW on the schematic of the first cut to 412 uW at tt with the
-drawn core, the larger clock buffer, comparator and trim units, and the staged boost
-of the sampling switches. It is inside the 500 uW row, which applies at tt. The
+The power at tt, 412 uW, is inside the 500 uW row, which applies at tt. The drawn
+core, the larger clock buffer, comparator and trim units, and the staged boost of the
+sampling switches raised it above the first cut's. The
 supplies' shares are printed by the convert bench beside their sum. At 20 MS/s the
 converter no longer completes its conversions at tt (0 of 32 levels, 817 uW), since
-the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt. That stretch row was
+the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (3.47 to 4.47 ns
+between CKC rising edges in the convert run at tt of the same CI run). That stretch row was
 met on the schematic of the first cut.
 
 Power by block was run with ``make power-blocks``: each convert deck of the CI run of
@@ -403,7 +404,7 @@ transistors', 0.8 to 1.0 LSB at the +/-0.95 V levels, with no offset beyond 0.16
 They are code-edge cases in that the input would have to move by 0.05 to 0.70 LSB at
 tt and ss_cold for the model to give the transistors' code, but at ff_hot one level
 (+0.766 V) needs 0.95 LSB, so the agreement there has almost no margin at full scale
-(``python3 doc/agreement_edges.py`` on each corner's model bench folder of the same
+(``PYTHONPATH=. python3 doc/agreement_edges.py`` on each corner's model bench folder of the same
 CI run).
 
 .. image:: spectrum.png

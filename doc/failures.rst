@@ -294,8 +294,10 @@ should raise CAL, so the difference lies in the co-simulated logic. Its deck, re
 in place and in another folder, passed both times (49 cycles), and four more runs of
 the same bench and corner passed, so the failure did not repeat and its cause was not
 found. The ngspice co-simulation model states that it cannot abandon a time step once
-the logic has run, which is one possible source, but this was not confirmed. The item
-stays open in the list of pending items.
+the logic has run, which is one possible source, but this was not confirmed. It did not
+recur in the 66 calibrate runs of the two CI runs of commits 5a7cdcb and 1347d78. Since
+no run fails under it, it is no longer in the list of pending items; its cause is
+still not found.
 
 Reach lost to the wider comparator pair
 ---------------------------------------
@@ -404,3 +406,23 @@ and ff_hot against 60, 55 and 65 uV, CI run of commit 5a7cdcb), and the model's 
 at tt fell by 0.5 dB (61.40 to 60.86 dB, the first from a run of the model bench at tt
 alone before the change).
 
+
+Power-by-block deck run without the sign-off's start-up file
+-------------------------------------------------------------
+
+The first run of the power-by-block deck, a copy of a convert deck of the sign-off,
+stopped at once: ngspice found no model bin for the 38-finger VREF decoupling
+transistor. The sign-off runs ngspice with a start-up file that selects the kit's
+compatibility mode (``ngbehavior=hsa``), and the copy ran without it. The script now
+writes the model bench's start-up file beside the deck and runs it as the model
+bench's converter run does, with the same helpers.
+
+Power-by-block run at ff_hot did not finish
+-------------------------------------------
+
+With a 0 V source in the supply of each block group, the convert decks took 31
+(ss_cold) and 53 (tt) minutes of one thread against 20 to 24 in the CI run, and the
+ff_hot deck had not finished after 93 minutes (18 in the CI run), so it was stopped.
+The sources add only branch equations and the totals at tt and ss_cold match the
+convert bench's, so the time goes into the solver's steps; the cause was not looked
+into and power by block at ff_hot is not characterised.

@@ -11,6 +11,7 @@ import numpy  # noqa: E402
 
 from khuta import spectrum  # noqa: E402
 from khuta.convert import fit_line, level_inputs  # noqa: E402
+from khuta.trim_drift import thresholds  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 CYCLES = 2039
@@ -36,13 +37,10 @@ def level_codes(folder):
 
 def trim_offsets(folder):
     """The trim bench's vos vector, mV against trim code."""
-    text = (folder / "run.log").read_text(errors="replace")
-    block = text[text.index("Index   vos"):]
-    values = re.findall(r"^(\d+)\t(\S+)", block, re.M)
-    offsets = {}
-    for index, value in values:
-        offsets.setdefault(int(index), float(value))
-    return numpy.array([offsets[code] for code in range(64)])
+    offsets = thresholds((folder / "run.log").read_text(errors="replace"))
+    if offsets is None:
+        raise SystemExit(f"{folder} holds no vos vector of 64 codes")
+    return numpy.array(offsets)
 
 
 # INTEGRAL CODE ERROR

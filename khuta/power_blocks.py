@@ -13,13 +13,11 @@ no supply current, so it is not in the figures.
 """
 
 import argparse
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from khuta.blocks.converter import SPICE_INIT
+from khuta.blocks.converter import DECK, LOG, MeasureError, run_ngspice, write_spice_init
 
 # Groups by instance name, in the subcircuit that holds the instance.
 ADC_VDD = [
@@ -90,20 +88,19 @@ def main(argv=None):
     deck = deck.replace(".include cells.spice", f".include {(arguments.run / 'cells.spice').resolve()}")
     text, probes = rewrite(deck)
     arguments.out.mkdir(parents=True, exist_ok=True)
-    (arguments.out / "power.sp").write_text(text)
-    # The sign-off's start-up file for ngspice, as the model bench writes it.
-    (arguments.out / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(arguments.out.resolve()))
-    with open(arguments.out / "power.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "power.sp"], cwd=arguments.out, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment).returncode
-    output = (arguments.out / "power.log").read_text(errors="replace")
+    (arguments.out / DECK).write_text(text)
+    write_spice_init(arguments.out)
+    try:
+        run_ngspice(arguments.out)
+    except MeasureError as error:
+        print(f"power_blocks: {error}", file=sys.stderr)
+        return 1
+    output = (arguments.out / LOG).read_text(errors="replace")
     figures = dict(re.findall(r"^(\w+_uw)\s*=\s*(\S+)", output, re.M))
     wanted = ["power_uw", "vdd_power_uw", "vref_power_uw"] + [f"{rail}_{group}_uw" for group, rail, _ in probes]
     missing = [name for name in wanted if name not in figures]
-    if status != 0 or missing:
-        print(f"power_blocks: ngspice exit {status}, missing {missing}; see {arguments.out / 'power.log'}",
-              file=sys.stderr)
+    if missing:
+        print(f"power_blocks: the run printed no {' '.join(missing)}; see {arguments.out / LOG}", file=sys.stderr)
         return 1
     for name in wanted:
         print(f"{name} = {float(figures[name]):.2f}")

@@ -22,11 +22,16 @@ from pathlib import Path
 CODES = 64
 FOLDER = re.compile(r"^(?P<corner>\w+?)_temp_(?P<temp>-?[\d.]+)(?:_sample_(?P<sample>\d+))?$")
 ROW = re.compile(r"^(\d+)\t(\S+)", re.M)
+HEADER = "Index   vos"
 
 
-def thresholds(log):
-    """The 64 thresholds (mV) printed by the trim bench, or None when the print is incomplete."""
-    values = {int(index): float(value) for index, value in ROW.findall(log.read_text(errors="replace"))}
+def thresholds(text):
+    """The 64 thresholds (mV) of the trim bench's printed vos vector, or None when incomplete."""
+    if HEADER not in text:
+        return None
+    values = {}
+    for index, value in ROW.findall(text[text.index(HEADER):]):
+        values.setdefault(int(index), float(value))
     if sorted(values) != list(range(CODES)):
         return None
     return [values[code] for code in range(CODES)]
@@ -44,7 +49,8 @@ def main(argv=None):
         match = FOLDER.match(run.name)
         if not match:
             continue
-        values = thresholds(run / "run.log") if (run / "run.log").is_file() else None
+        log = run / "run.log"
+        values = thresholds(log.read_text(errors="replace")) if log.is_file() else None
         if values is None:
             broken.append(run.name)
             continue

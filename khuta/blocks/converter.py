@@ -90,6 +90,11 @@ def write_deck(folder, header, netlist, source=CONVERT_DECK):
             raise MeasureError(f"{source} no longer holds exactly one {old.splitlines()[0]!r}")
         text = text.replace(old, new)
     (folder / DECK).write_text(text.replace("$ROOT", str(ROOT)))
+    write_spice_init(folder)
+
+
+def write_spice_init(folder):
+    """The sign-off's start-up file for ngspice, which run_ngspice points ngspice at."""
     (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
 
 

@@ -101,16 +101,16 @@ The flow prints two slack figures: the worst setup and hold slack of all paths,
 0.000 ns, which comes from the capture gates' latches borrowing time, and that of the
 paths into flip-flops alone, 0.130 ns (fast corner, setup); violations 0.
 
-The one pending row and the project's own open item are listed in `signoff/pending`:
-- the stress on the START inverters of the timing block at ff_hot (2.10 V against
-  1.98 V), out of reach after three recorded attempts, since the limit equals the
-  supply there;
-- the calibration search that did not start in two runs out of about 150 outside CI,
-  whose cause has not been found (it did not recur in the 33 calibrate runs of this CI
-  run).
+The one pending row, listed in `signoff/pending`, is the stress on the START inverters
+of the timing block at ff_hot (2.10 V against 1.98 V), out of reach after three
+recorded attempts, since the limit equals the supply there. The calibration search
+that did not start in two runs out of about 150 outside CI, whose cause has not been
+found, did not recur in the 66 calibrate runs of the two CI runs of this README, so it
+is no longer a pending row; its note stays in the design failures.
 
 The 20 MS/s stretch row, met on the schematic of the first cut, is missed on the drawn
-core, whose bit period at tt is 3.5 to 4.5 ns. The runs outside CI (crossings,
+core, whose bit period at tt is 3.5 to 4.5 ns (CKC rising edges in the conversions of
+the convert run at tt of the CI run of commit 5a7cdcb: 3.47 to 4.47 ns). The runs outside CI (crossings,
 mismatch, solver settings, block studies) are recorded in Verification outside CI.
 
 The drawn core (comparator, trim bank, clock node with pulse generator) is drawn by
@@ -143,7 +143,7 @@ Other targets, outside CI:
 | `make plots` | Redraws the datasheet's plots (`doc/inl.png`, `doc/spectrum.png`, `doc/trim.png`) from the last sign-off run of the converter; needs matplotlib |
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 | `python3 doc/run_cost.py build/signoff/khuta` | Thread-minutes and wall span of each bench of a sign-off run |
-| `python3 doc/agreement_edges.py build/signoff/khuta/spec/model/tt` | For each DC level where the model's code differs from the transistors', the input shift that gives the model the transistors' code (after `make model`) |
+| `PYTHONPATH=. python3 doc/agreement_edges.py build/signoff/khuta/spec/model/tt` | For each DC level where the model's code differs from the transistors', the input shift that gives the model the transistors' code (after `make model`) |
 
 CI runs `.ci/run`, which checks the tools, installs the Python packages and calls
 `make check`. On commit 5a7cdcb it took 41 minutes of wall time on 8 cores (the
