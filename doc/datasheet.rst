@@ -334,7 +334,7 @@ ngspice has no periodic noise analysis, so SNDR is an estimate.
      - ss_cold
      - ff_hot
      - Limit
-   * - SNDR, 2 Vpp at 4.98 MHz, 1,024 samples (dB)
+   * - SNDR, 2 Vpp at 4.98 MHz, 4,096 samples (dB)
      - 60.86
      - 61.20
      - 60.65
