@@ -437,7 +437,8 @@ of both sign-offs would take about 110 minutes at the quiet speed and about 146 
 loaded one, so CI would sit near or beyond its 120 minutes there; on a slower 2-core
 machine it would not fit. This was estimated, not run on 2 cores. A second CI run on
 the same machine (commit 1347d78, same figures) took 381 thread-minutes, 31% more,
-which would put 2 cores at about 145 to 190 minutes.
+which would put 2 cores at about 145 to 190 minutes; a third (commit 1fc9fdd, same
+figures) took 254.
 
 Trim drift with temperature
 ---------------------------

@@ -31,8 +31,9 @@ listed in `signoff/pending`, and its three planted faults caught; and in
 `SIGNOFF PASS` for the drawn core, with its layout fault caught by LVS. Commits after
 5a7cdcb change documents and the scripts under `doc/`, and add two characterisation
 targets outside the sign-off (`make trim-drift`, `make power-blocks`) with their
-scripts and tests; a second clean-clone CI run on commit 1347d78 gave the same figure
-in every row of both sign-offs.
+scripts and tests, and take a project row out of the pending list; clean-clone CI
+runs on commits 1347d78 and 1fc9fdd gave the same figure in every row of both
+sign-offs.
 
 The comparator, trim bank and clock node are simulated from their extracted layout in
 every bench that uses them, the model bench's converter run included (its `cell` lists
@@ -179,15 +180,16 @@ own transient, the sampling deck's step cap) did not make up for it, since a
 calibrate run is mostly the trim transient, which the mended search lengthened from 49
 to 67 cycles (see the design review, W2).
 
-A second clean-clone run of `.ci/run`, on commit 1347d78 (which adds make targets,
-scripts and tests outside the sign-off), on the same machine gave the same figures
-in every row of both sign-offs (values.csv equal) and exit 0, but took 52 minutes
-and 381 thread-minutes: the same work ran 31% slower per thread (calibrate 134, convert
-103, model 87, the rest 57), so a machine's speed moves between runs as well as between
-machines.
+Two more clean-clone runs of `.ci/run` on the same machine gave the same figures in
+every row of both sign-offs (values.csv equal) and exit 0: on commit 1347d78 (make
+targets, scripts and tests outside the sign-off) in 52 minutes and 381 thread-minutes,
+and on commit 1fc9fdd (the pending list without the intermittent calibration, and
+scripts outside the sign-off) in 36 minutes and 254 thread-minutes. The same work ran
+up to 50% slower per thread from one run to the next, so a machine's speed moves
+between runs as well as between machines.
 
-On a machine with 2 cores, 291 to 381 thread-minutes would take about 146 to 190
-minutes at these runs' speeds per thread with every core busy, and about 110 to 145 at
+On a machine with 2 cores, 254 to 381 thread-minutes would take about 127 to 190
+minutes at these runs' speeds per thread with every core busy, and about 95 to 145 at
 the speed of a quiet machine (a calibrate run took 157 s of deck time alone against
 207 s inside the first CI run; see Verification outside CI, CI cost). CI would then
 sit near or beyond its 120 minutes, and on a slower 2-core machine it would not fit;
