@@ -39,7 +39,7 @@ CTWN topn 0 40f
 
 * COMPARATOR, TRIM AND CALIBRATION SWITCHES
 XCMP topp topn ckc qp qn ap an vdd 0 khuta_comparator
-XTRM ap an t5i t4i t3i t2i t1i t0i vdd 0 khuta_trim
+XTRM ap an t5i t4i t3i t2i t1i t0i calsw vdd 0 khuta_trim
 XCSW topp topn vcm calsw vdd 0 khuta_calswitch
 
 * SEQUENCER SLICE

@@ -32,7 +32,7 @@ cin inn botn 2.8p
 
 * DEVICE UNDER TEST
 xdut inp inn ckc qp qn ap an vdda 0 khuta_comparator
-xtrim ap an t5 t4 t3 t2 t1 t0 vdda 0 khuta_trim
+xtrim ap an t5 t4 t3 t2 t1 t0 0 vdda 0 khuta_trim
 
 * LOADS
 cqp qp 0 40f  $ bit cell inputs and ready NOR

@@ -44,7 +44,7 @@ CNL9 nli9 0 450f
 
 * COMPARATOR AND TRIM AT MID CODE
 XCMP topp topn ckc qp qn ap an vdd 0 khuta_comparator
-XTRM ap an t5 t4 t3 t2 t1 t0 vdd 0 khuta_trim
+XTRM ap an t5 t4 t3 t2 t1 t0 cal vdd 0 khuta_trim
 VT5 t5s 0 {vdd}
 RT5 t5s t5 1k
 VT40 t40s 0 0

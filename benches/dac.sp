@@ -18,7 +18,7 @@ XDACN topn bn8h bn8t bn8l bn7h bn7l bn6h bn6l bn5h bn5l bn4h bn4l bn3h bn3l bn2h
 XTGP vcm bp8t lo hi vdd 0 khuta_tgate
 XTGN vcm bn8t lo hi vdd 0 khuta_tgate
 XCMP topp topn lo qp qn ap an vdd 0 khuta_comparator
-XTRM ap an hi lo lo lo lo lo vdd 0 khuta_trim
+XTRM ap an hi lo lo lo lo lo 0 vdd 0 khuta_trim
 XCAL topp topn vcm lo vdd 0 khuta_calswitch
 
 * SLOTS

@@ -426,3 +426,13 @@ ff_hot deck had not finished after 93 minutes (18 in the CI run), so it was stop
 The sources add only branch equations and the totals at tt and ss_cold match the
 convert bench's, so the time goes into the solver's steps; the cause was not looked
 into and power by block at ff_hot is not characterised.
+
+Input pair in narrow fingers matched worse than its area
+--------------------------------------------------------
+
+The input pair, cut to 20/0.48 um a side, was first drawn in eight fingers of 2.5 um.
+Its offset sigma on the comparator bench at tt (ten mismatch samples) was 3.57 mV
+extracted against 1.43 mV on the schematic, where each side is a single 20 um
+device. The kit's mismatch is not set by gate area alone, and the narrow bin gives
+the larger spread, so the smaller fingers did not average out. In four fingers of
+5 um a side the extracted sigma is 1.31 mV.

@@ -20,7 +20,7 @@ module khuta_model (
 
   // PARAMETERS
   real gain, hd2, hd3, ktc_v;
-  real offset_v, noise_v;
+  real offset_v, cal_shift_v, noise_v;
   real trim_v        [TRIM_CODES];
   real step_v        [BITS - 1];   // nominal step of C(k), k = 0..8
   real step_sigma_v  [BITS - 1];
@@ -44,7 +44,7 @@ module khuta_model (
   );
 
   khuta_model_comparator comparator (
-    .clk(strobe), .vin(comparator_input), .trim, .d(decision)
+    .clk(strobe), .vin(comparator_input), .trim, .cal, .d(decision)
   );
 
   initial begin
@@ -98,7 +98,7 @@ module khuta_model (
   endfunction
 
   function automatic void required_names(ref string names[$]);
-    names = '{"vdd", "vref", "gain", "hd2", "hd3", "ktc_v", "offset_v", "noise_v",
+    names = '{"vdd", "vref", "gain", "hd2", "hd3", "ktc_v", "offset_v", "cal_shift_v", "noise_v",
               "start_ns", "deadline_ns", "power_uw"};
     for (int setting = 0; setting < TRIM_CODES; setting++) names.push_back($sformatf("trim_v_%02d", setting));
     for (int k = BITS - 2; k >= 0; k--) begin
@@ -170,6 +170,7 @@ module khuta_model (
     hd3         = named("hd3");
     ktc_v       = named("ktc_v");
     offset_v    = named("offset_v");
+    cal_shift_v = named("cal_shift_v");
     noise_v     = named("noise_v");
     start_ns    = named("start_ns");
     deadline_ns = named("deadline_ns");
@@ -223,7 +224,7 @@ module khuta_model (
     sampling_state = stream(seed, 32'h6b74_6300);
     mismatch_state = stream(seed, 32'h6d69_7300);
 
-    comparator.configure(offset_v, noise_on ? noise_v : 0.0, stream(seed, 32'h636d_7000));
+    comparator.configure(offset_v, cal_shift_v, noise_on ? noise_v : 0.0, stream(seed, 32'h636d_7000));
     for (int setting = 0; setting < TRIM_CODES; setting++) comparator.set_trim(6'(setting), trim_v[setting]);
 
     // A VREF error shortens the step whatever its sign.

@@ -5,13 +5,16 @@ module khuta_model_comparator (
   input  logic       clk,   // decides on the rising edge
   input  real        vin,   // differential input at the decision, V
   input  logic [5:0] trim,
+  input  logic       cal,   // search running
   output logic       d      // 1 when vin is above the threshold
 );
 
   // PARAMETERS
   // threshold(code) = offset_v + trim_v[code], both input-referred, from the
-  // comparator and trim benches at the corner; noise_v is the rms input noise.
+  // comparator and trim benches at the corner, plus cal_shift_v while CAL is high;
+  // noise_v is the rms input noise.
   real         offset_v = 0.0;
+  real         cal_shift_v = 0.0;
   real         trim_v [64];
   real         noise_v  = 0.0;
   int unsigned state    = 32'd1;
@@ -19,8 +22,9 @@ module khuta_model_comparator (
   initial
     for (int code = 0; code < 64; code++) trim_v[code] = 0.0;
 
-  function automatic void configure(real offset, real noise, int unsigned seed);
-    offset_v = offset;
+  function automatic void configure(real offset, real cal_shift, real noise, int unsigned seed);
+    offset_v    = offset;
+    cal_shift_v = cal_shift;
     noise_v  = noise;
     state    = (seed == 0) ? 32'd1 : seed;
   endfunction
@@ -42,7 +46,7 @@ module khuta_model_comparator (
   endfunction
 
   function automatic real threshold();
-    return offset_v + trim_v[trim];
+    return offset_v + trim_v[trim] + (cal ? cal_shift_v : 0.0);
   endfunction
 
   // DECISION

@@ -78,7 +78,7 @@ XDN0 NHI1 BN0 VREF VSS khuta_driver
 
 * COMPARATOR AND TRIM
 XCMP TOPP TOPN CKC QP QN AP AN VDD VSS khuta_comparator
-XTRM AP AN T5I T4I T3I T2I T1I T0I VDD VSS khuta_trim
+XTRM AP AN T5I T4I T3I T2I T1I T0I CALI VDD VSS khuta_trim
 XCAL TOPP TOPN VCM CALI VDD VSS khuta_calswitch
 
 * SEQUENCER

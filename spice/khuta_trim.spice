@@ -1,4 +1,4 @@
-.subckt khuta_trim AP AN T5 T4 T3 T2 T1 T0 VDD VSS
+.subckt khuta_trim AP AN T5 T4 T3 T2 T1 T0 CAL VDD VSS
 
 * BIT INVERTERS
 xinv5 T5 T5B VDD VSS khuta_trim_inv
@@ -7,6 +7,7 @@ xinv3 T3 T3B VDD VSS khuta_trim_inv
 xinv2 T2 T2B VDD VSS khuta_trim_inv
 xinv1 T1 T1B VDD VSS khuta_trim_inv
 xinv0 T0 T0B VDD VSS khuta_trim_inv
+xinvc CAL CALB VDD VSS khuta_trim_inv
 
 * SIDE SELECT
 * A unit is active while its control line is low. AP takes T[4:0] when T5 is high, and AN
@@ -88,11 +89,23 @@ xun1_0 AN CN1 VSS khuta_trim_unit
 xun1_1 AN CN1 VSS khuta_trim_unit
 xun0_0 AN CN0 VSS khuta_trim_unit
 
+* SEARCH SHIFT
+* The search settles on the highest code whose threshold is still below zero, so the
+* residual would be one-sided. While CAL is high a half unit loads AN, which lowers the
+* threshold by half a step for the search only and centres the residual after it. The
+* AP half unit always sits depleted and only matches the wiring and junctions.
+xhn AN CALB VSS khuta_trim_half
+xhp AP VDD VSS khuta_trim_half
+
 .ends khuta_trim
 
 .subckt khuta_trim_unit G C VSS
-xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.95 l=0.15 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ about 0.7 fF between inverted and depleted; sized for a 9.5 mV half range at ss_cold with the wider input pair and the drawn AP and AN wiring
+xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.73 l=0.15 ad=0.2117 as=0.2117 pd=2.04 ps=2.04 $ half range and largest step both about 10% inside their limits (ss_cold, ff_hot) with the 20 um input pair
 .ends khuta_trim_unit
+
+.subckt khuta_trim_half G C VSS
+xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrowest device, about half the unit's swing
+.ends khuta_trim_half
 
 .subckt khuta_trim_inv A Y VDD VSS
 xn Y A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -43,6 +43,24 @@ def test_jump_between_codes_is_an_error():
         analog.trim_parameters(thresholds)
 
 
+def test_search_shift_is_taken_at_mid_code():
+    thresholds = ramp()
+    log = threshold_log(thresholds) + "search_threshold 32 1.85e-3 5.85938E-06\n"
+    shift = analog.search_shift(log, thresholds)["cal_shift_v"]
+    assert shift == pytest.approx(-0.15e-3)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("", "0 search thresholds"),
+    ("search_threshold 31 1.85e-3 5.85938E-06\n", "0 search thresholds"),
+    ("search_threshold 32 3.4985e-3 5.85938E-06\n", "edge of its window"),
+], ids=["missing", "wrong_code", "window_edge"])
+def test_search_shift_errors(line, message):
+    thresholds = ramp()
+    with pytest.raises(MeasureError, match=message):
+        analog.search_shift(threshold_log(thresholds) + line, thresholds)
+
+
 # NOISE
 
 def test_power_law_integral_is_exact():

@@ -120,6 +120,20 @@ def test_levels_at_mid_trim_carry_the_offset(bench, tmp_path):
     assert error.max() <= 1, codes
 
 
+def test_search_shift_centres_the_trimmed_threshold(bench, tmp_path):
+    params = read_params()
+    trims = numpy.array([params[f"trim_v_{code:02d}"] for code in range(64)])
+    widest = numpy.diff(trims).max()
+    thresholds = {}
+    for shift in (0.0, -numpy.diff(trims)[31] / 2):
+        result, values, _ = run_levels(tmp_path, write_params(tmp_path, {"cal_shift_v": shift}), "+calen=1")
+        assert result.returncode == 0, result.stdout + result.stderr
+        thresholds[shift] = params["offset_v"] + params[f"trim_v_{int(values['trim']):02d}"]
+    one_sided, centred = thresholds.values()
+    assert -widest <= one_sided < 0
+    assert abs(centred) <= 0.6 * widest
+
+
 def test_late_bits_read_zero(bench, tmp_path):
     periods = {f"bit_period_ns_{bit}": 9.0 for bit in range(10)}
     result, values, codes = run_levels(tmp_path, write_params(tmp_path, periods))

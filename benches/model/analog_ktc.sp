@@ -41,7 +41,7 @@ xdacn topn 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 khuta_cdac
 
 * TOP-PLATE LOAD
 xcmp topp topn ckc qp qn ap an vdd 0 khuta_comparator
-xtrm ap an vdd 0 0 0 0 0 vdd 0 khuta_trim
+xtrm ap an vdd 0 0 0 0 0 0 vdd 0 khuta_trim
 xcsw topp topn cm cal vdd 0 khuta_calswitch
 vcmr cm 0 {vcm}
 

@@ -24,7 +24,7 @@ cin inn 0 2.8p
 
 * COMPARATOR AND TRIM BANK
 xcmp inp inn ckc qp qn ap an vdd 0 khuta_comparator
-xtrm ap an t5 t4 t3 t2 t1 t0 vdd 0 khuta_trim
+xtrm ap an t5 t4 t3 t2 t1 t0 cal vdd 0 khuta_trim
 
 * LOADS
 cqp qp 0 40f  $ bit cell inputs and ready NOR
@@ -45,6 +45,8 @@ rt3 t3s t3 1k
 rt2 t2s t2 1k
 rt1 t1s t1 1k
 rt0 t0s t0 1k
+vcal cals 0 0
+rcal cals cal 1k
 
 .control
 set num_threads=1
@@ -157,6 +159,37 @@ while code < 64
   echo "threshold $&code $&result $&resolution"
   let code=code+1
 end
+
+* SEARCH SHIFT
+* Mid code again with CAL high, as during the search.
+alter vt5 dc=$&supply
+alter vt4 dc=0
+alter vt3 dc=0
+alter vt2 dc=0
+alter vt1 dc=0
+alter vt0 dc=0
+alter vcal dc=$&supply
+let lo=threshold[32]-0.0015
+let hi=threshold[32]+0.0015
+let step=0
+while step < 9
+  let mid=(lo+hi)/2
+  let vp=vcmv+mid/2
+  let vn=vcmv-mid/2
+  alter vip dc=$&vp
+  alter vin dc=$&vn
+  tran 40p 3.65n
+  let decide=v(qp)[length(v(qp))-1]-v(qn)[length(v(qn))-1]
+  if decide > 0
+    let hi=mid
+  else
+    let lo=mid
+  end
+  let step=step+1
+end
+let result=(lo+hi)/2
+let resolution=0.003/2^9
+echo "search_threshold 32 $&result $&resolution"
 .endc
 
 .end

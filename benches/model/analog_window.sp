@@ -24,7 +24,7 @@ cin inn 0 2.8p
 
 * COMPARATOR AND TRIM BANK AT CODE 32
 xcmp inp inn ckc qp qn ap an vdd 0 khuta_comparator
-xtrm ap an vdd 0 0 0 0 0 vdd 0 khuta_trim
+xtrm ap an vdd 0 0 0 0 0 0 vdd 0 khuta_trim
 
 * LOADS
 cqp qp 0 40f  $ bit cell inputs and ready NOR

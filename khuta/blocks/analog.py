@@ -112,6 +112,23 @@ def trim_parameters(thresholds):
     return parameters
 
 
+SEARCH_LINE = re.compile(r"^search_threshold\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+SEARCH_WINDOW_V = 1.5e-3  # the bench bisects this far either side of the mid-code threshold
+
+
+def search_shift(log, thresholds):
+    """Threshold shift while CAL is high, at mid code."""
+    found = [SEARCH_LINE.match(line.strip()) for line in log.splitlines()]
+    found = [match for match in found if match and int(match.group(1)) == MID_CODE]
+    if len(found) != 1:
+        raise MeasureError(f"{len(found)} search thresholds at mid code, one is needed")
+    value, resolution = float(found[0].group(2)), float(found[0].group(3))
+    shift = value - thresholds[MID_CODE]
+    if not math.isfinite(shift) or abs(shift) > SEARCH_WINDOW_V - 1.5 * resolution:
+        raise MeasureError(f"the search shift of {shift * 1e3:.3f} mV lies on the edge of its window")
+    return {"cal_shift_v": shift}
+
+
 # NOISE
 
 def read_columns(path, count):
@@ -296,7 +313,7 @@ def distortion(held, phases, amplitude=AMPLITUDE_V):
 
 # MEASUREMENT
 
-NAMES = (["offset_v"] + [f"trim_v_{code:02d}" for code in range(TRIM_CODES)]
+NAMES = (["offset_v"] + [f"trim_v_{code:02d}" for code in range(TRIM_CODES)] + ["cal_shift_v"]
          + ["noise_v", "noise_pole_v", "noise_window_s", "ktc_v", "hd2", "hd3"])
 
 
@@ -309,7 +326,9 @@ def measure_with_times(folder, header, netlist):
     parameters, seconds = {}, {}
 
     log, seconds["analog_threshold"] = run_deck(folder, "analog_threshold.sp", header, netlist)
-    parameters.update(trim_parameters(read_thresholds(log)))
+    thresholds = read_thresholds(log)
+    parameters.update(trim_parameters(thresholds))
+    parameters.update(search_shift(log, thresholds))
 
     log, seconds["analog_window"] = run_deck(folder, "analog_window.sp", header, netlist)
     window = read_window(log)

@@ -16,7 +16,7 @@ XTDP NLI9 BP8T TRKB TRK VREF VDD VSS khuta_driver_track wp=32 wn=4.9
 XDPH8 PHI9 BP8H VREF VSS khuta_driver wp=32.0 wn=19.2
 XDP0 PHI1 BP0 VREF VSS khuta_driver
 XCMP TOPP TOPN CKC QP QN AP AN VDD VSS khuta_comparator
-XTRM AP AN T5I T4I T3I T2I T1I T0I VDD VSS khuta_trim
+XTRM AP AN T5I T4I T3I T2I T1I T0I CALI VDD VSS khuta_trim
 XCAL TOPP TOPN VCM CALI VDD VSS khuta_calswitch
 XSEQ CLK QP QN CKC PHI9 D9 DONE
 + VDD VSS khuta_sequencer
