@@ -7,7 +7,7 @@ CROSSING_CORNERS := ss_hot_low ff_hot_low ff_cold_high ss_cap_low ff_cap_high
 CROSSING_BENCHES := comparator trim settle calibrate bootstrap
 MISMATCH_SEEDS := 3
 
-.PHONY: all convert check test signoff lock clean crossings mismatch plots trim-drift power-blocks
+.PHONY: all convert check test signoff lock clean crossings mismatch plots trim-drift power-blocks budget
 
 all: rtl
 
@@ -70,6 +70,21 @@ power-blocks-%:
 	@mkdir -p build/power/$*
 	$(PYTHON) -m khuta.power_blocks build/signoff/khuta/spec/convert/$* build/power/$* > build/power/$*.txt
 	@sed 's/^/$* /' build/power/$*.txt
+
+# Bit period by stage and charge by net: the settle bench at one corner, then its deck again
+# with a 0 V source on every supply terminal of the drawn core and the CKCB inverter, by the
+# net it drives. A settle row that misses does not stop the budget, and a run that left no
+# waveforms stops it in khuta.budget.
+BUDGET_CORNERS := tt ss_cold
+budget: $(BUDGET_CORNERS:%=budget-%)
+
+budget-%: layout
+	@rm -rf build/budget/signoff-$* build/budget/$*
+	@mkdir -p build/budget
+	$(SIGNOFF) sim $(CONFIG) settle --corner $* -j 1 --out build/budget/signoff-$* > build/budget/signoff-$*.log 2>&1 \
+	  || echo "signoff sim settle --corner $* failed, see build/budget/signoff-$*.log" >&2
+	$(PYTHON) -m khuta.budget build/budget/signoff-$*/spec/settle/$* build/budget/$* > build/budget/$*.txt
+	@sed 's/^/$* /' build/budget/$*.txt
 
 # Datasheet plots from the last sign-off run of the converter
 plots:
