@@ -282,6 +282,232 @@ edge, at least the timing margin above (15.6 ns at ss_cold).
 
 Integral code error over the 32 DC levels (convert bench, CI run of commit 5a7cdcb).
 
+Bit period by stage
+-------------------
+
+After each decision two branches run side by side. In the DAC branch the bit cell
+captures the decision and its driver moves the bottom plate, whose rise turns on the
+detector of the next bit path. In the reset branch the pulse latch recharges CKN, CKC
+falls and resets the comparator, and READY ends the pulse, which opens the foot. CKN
+discharges once both have finished, and the buffer chain raises CKC for the next
+decision.
+
+The figures come from ``make budget-tt`` and ``make budget-ss_cold`` on commit cd11015.
+Each runs the settle bench through the sign-off and then runs its deck again with 0 V
+sources in the supplies of the drawn core and the CKCB inverter (``khuta.budget``).
+Every stage is timed from one edge to the next, at VDD/2 for logic nets and at VREF/2
+for the driver outputs. The path is taken as open when CKN has fallen 0.1 VDD below its
+high level. The table gives the mean over the 40 bit cycles of bits 9 to 2 in five
+conversions, and the longest of these cycles. Bit 1 is clocked by the capture flag of
+bit 0 and has no DAC step, so it is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (ns)
+     - From, to
+     - tt mean (share)
+     - tt longest
+     - ss_cold mean (share)
+     - ss_cold longest
+   * - Comparator decision
+     - CKC rising, QP or QN rising
+     - 1.035 (26%)
+     - 1.298
+     - 1.478 (24%)
+     - 3.502
+   * - Recharge pulse
+     - QP or QN rising, CKN rising
+     - 0.613 (15%)
+     - 0.654
+     - 0.976 (16%)
+     - 1.201
+   * - Buffer chain, CKC falling
+     - CKN rising, CKC falling
+     - 0.327 (8%)
+     - 0.341
+     - 0.496 (8%)
+     - 0.530
+   * - Comparator reset to READY
+     - CKC falling, READY rising
+     - 0.804 (20%)
+     - 0.793
+     - 1.251 (20%)
+     - 1.365
+   * - End of the pulse
+     - READY rising, PULSEB rising
+     - 0.290 (7%)
+     - 0.306
+     - 0.462 (8%)
+     - 0.409
+   * - Detector and foot
+     - PULSEB rising, path open
+     - 0.112 (3%)
+     - 0.127
+     - 0.128 (2%)
+     - 0.215
+   * - Clock-node discharge
+     - path open, CKN falling
+     - 0.348 (9%)
+     - 0.365
+     - 0.443 (7%)
+     - 0.421
+   * - Buffer chain, CKC rising
+     - CKN falling, CKC rising
+     - 0.507 (13%)
+     - 0.517
+     - 0.921 (15%)
+     - 0.865
+   * - Bit period
+     - CKC rising, CKC rising
+     - 4.037
+     - 4.401
+     - 6.154
+     - 8.510
+   * - Capture (DAC branch)
+     - QP or QN rising, bit cell output rising
+     - 0.212
+     - 0.206
+     - 0.328
+     - 0.018
+   * - DAC step (DAC branch)
+     - bit cell output rising, driver output at VREF/2
+     - 0.369
+     - 0.331
+     - 0.581
+     - 0.620
+   * - DAC branch early by
+     - driver output at VREF/2, PULSEB rising
+     - 1.453
+     - 1.558
+     - 2.275
+     - 2.868
+   * - Settle run's bit period, same cycles
+     - CKC rising, CKC rising
+     - 4.017
+     - 4.255
+     - 6.157
+     - 6.331
+
+The reset branch set the period in all 80 cycles. The DAC branch was done 1.45 ns
+(tt) and 2.28 ns (ss_cold) before the foot opened, on average, so by the time the
+foot opens the detector's gate is already high and the detector stage is the path
+turning on. The reset branch, from the decision to PULSEB rising, takes 2.03 ns at tt
+and 3.19 ns at ss_cold, about half the period. The comparator's decision and its reset
+to READY take 46% of the period at tt and 44% at ss_cold.
+
+The eight stages on the reset branch add up to the period of the budget run to within
+1 ps, since each begins at the edge where the previous one ends. The budget run's
+mean period is within 20 ps (tt) and 3 ps (ss_cold) of the sign-off's own settle run,
+which has no 0 V sources. Single cycles differ by up to 0.15 ns at tt and 2.2 ns at
+ss_cold, all of it in the decision of a cycle with a small input. The longest cycle at
+ss_cold (conversion 4, bit 7) has -2.4 mV at the comparator at its CKC edge and decides
+in 3.5 ns, against 1.6 ns in the settle run. The two runs decide that bit opposite
+ways, so the input there lies close to the comparator's threshold at the bench's mid
+trim code. The longest column is therefore set by the data as much as by the stages.
+
+Charge by net
+-------------
+
+The same runs give the charge that the comparator and the clock node draw from VDD in
+a bit cycle, averaged over the same 40 cycles. Every supply terminal of the comparator,
+the trim bank and the clock node has its own 0 V source for the net its device
+charges, followed through series devices of the same type. The CKCB inverter in the
+sequencer is split as one instance. The rows below are found from the netlists: the
+buffer chain by walking back from CKC through inverters, LP and LN as the inputs of the
+QP and QN drivers.
+
+- A row's charge is what the pull-ups of its nets draw. On the buffer chain, CKC and
+  CKCB, the crowbar charge (current through the supply and the ground source at once)
+  is taken out of the row and given its own row.
+- Wiring is the extracted capacitance on the row's nets (comparator, trim bank and clock
+  node netlists) times the nets' rises in the cycle, leaving out moves below 0.05 VDD.
+  It is part of the row's charge. A coupling capacitor counts whole on each net, which
+  overstates it where the nets on both sides move together. CKC's figure is near its
+  whole charge for that reason. CKCB is not drawn, so it has no wiring figure.
+- The trim bank's own supply (its code lines) draws under 0.01 fC and is in the AP and
+  AN row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net (fC a bit cycle)
+     - tt
+     - tt wiring
+     - ss_cold
+     - ss_cold wiring
+   * - CKN with its detector drains
+     - 129.1
+     - 41.0
+     - 116.9
+     - 37.0
+   * - Buffer chain CKNB and CK2
+     - 106.4
+     - 58.7
+     - 77.0
+     - 54.3
+   * - CKC into the comparator and the CKCB inverter
+     - 123.5
+     - 95.2
+     - 89.7
+     - 87.2
+   * - CKCB into the bit cells
+     - 62.4
+     - -
+     - 41.7
+     - -
+   * - Buffer crowbar (CKNB, CK2, CKC, CKCB)
+     - 66.8
+     - -
+     - 96.3
+     - -
+   * - Pulse latch, READY detect and QNOR
+     - 400.7
+     - 183.2
+     - 339.6
+     - 167.0
+   * - Clock node
+     - 888.9
+     - 378.0
+     - 761.2
+     - 345.5
+   * - AP and AN with the trim bank
+     - 479.7
+     - 144.6
+     - 437.7
+     - 133.3
+   * - BP and BN
+     - 85.3
+     - 38.1
+     - 61.7
+     - 35.8
+   * - LP and LN
+     - 90.2
+     - 37.9
+     - 78.2
+     - 34.5
+   * - QP and QN with their loads
+     - 163.3
+     - 52.8
+     - 140.3
+     - 47.7
+   * - Comparator
+     - 818.4
+     - 273.3
+     - 717.9
+     - 251.3
+
+AP and AN take 59% of the comparator's charge: both are precharged to VDD every bit
+with the input pair's drains, the load capacitors and the trim units on them. The
+pulse latch, READY detect and QNOR take 45% of the clock node, more than CKN, the
+buffer chain and CKC together without their crowbar. Wiring is 43 to 45% of the clock
+node's charge and 33 to 35% of the comparator's. The buffer crowbar is larger at
+ss_cold (96 fC) than at tt (67 fC).
+
+Over a conversion period the same sources give 162.0 uW for the clock node and 149.4
+uW for the comparator at tt (124.7 and 117.4 uW at ss_cold). Power by block over the
+32 conversions of the convert bench gives 160.2 and 149.1 uW (123.8 and 117.1 uW).
+
 Start-up search logic
 ---------------------
 
@@ -533,5 +759,6 @@ Not characterised yet
   block). The start-up search's own power, which needs its gates as transistors.
 - Trim drift with temperature at the slow and fast corners and over supply: only tt
   at 1.8 V was run (Trim, above).
+- Bit period by stage and charge by net at ff_hot: only tt and ss_cold were run.
 - The first bit's longer comparator window, which the model does not distinguish from
   the others.

@@ -29,11 +29,11 @@ HOME, exit 0 in 41 minutes on 8 cores. It ended in `SIGNOFF OPEN` for the conver
 with 35 of its 36 rows met and the one failing row (bootstrap_stress, out of reach)
 listed in `signoff/pending`, and its three planted faults caught; and in
 `SIGNOFF PASS` for the drawn core, with its layout fault caught by LVS. Commits after
-5a7cdcb change documents and the scripts under `doc/`, and add two characterisation
-targets outside the sign-off (`make trim-drift`, `make power-blocks`) with their
-scripts and tests, and take a project row out of the pending list; clean-clone CI
-runs on commits 1347d78 and 1fc9fdd gave the same figure in every row of both
-sign-offs.
+5a7cdcb change documents and the scripts under `doc/`, and add three characterisation
+targets outside the sign-off (`make trim-drift`, `make power-blocks`, `make budget`)
+with their scripts and tests, and take a project row out of the pending list;
+clean-clone CI runs on commits 1347d78 and 1fc9fdd gave the same figure in every row
+of both sign-offs.
 
 The comparator, trim bank and clock node are simulated from their extracted layout in
 every bench that uses them, the model bench's converter run included (its `cell` lists
@@ -141,6 +141,7 @@ Other targets, outside CI:
 | `make mismatch` | The whole converter at tt over three fixed mismatch seeds |
 | `make trim-drift` | The trim bench at tt at -40, 27 and 85 C over ten fixed mismatch seeds; holds each sample's trim code from 27 C and prints its residual offset at the other temperatures |
 | `make power-blocks` | Reruns each convert run of the last sign-off run (tt, ss_cold, ff_hot) with a 0 V source in the supply of every block group, and prints the power of each group from VDD and from VREF (make -j 3 runs the corners at once; a corner took 31 to 53 minutes and ff_hot did not finish in 93, see Verification outside CI) |
+| `make budget` | Runs the settle bench at tt and at ss_cold, then its deck again with a 0 V source on every supply terminal of the comparator, trim bank, clock node and CKCB inverter, and prints each stage's share of the bit period and the charge drawn from VDD a bit cycle by net (`make budget-tt` or `make budget-ss_cold` for one corner; `make -j 2` runs the corners at once; a corner took 2.5 to 2.6 minutes with both running) |
 | `make plots` | Redraws the datasheet's plots (`doc/inl.png`, `doc/spectrum.png`, `doc/trim.png`) from the last sign-off run of the converter; needs matplotlib |
 | `make model` | Builds the testbench of the real-number model (`build/model/khuta_model_bench`). `python3 -m khuta.model --params FILE --transistor FILE` then runs it on the 32 DC levels and on a near-Nyquist sine and prints its figures |
 | `python3 doc/run_cost.py build/signoff/khuta` | Thread-minutes and wall span of each bench of a sign-off run |
