@@ -426,3 +426,64 @@ ff_hot deck had not finished after 93 minutes (18 in the CI run), so it was stop
 The sources add only branch equations and the totals at tt and ss_cold match the
 convert bench's, so the time goes into the solver's steps; the cause was not looked
 into and power by block at ff_hot is not characterised.
+
+Model gain below the transistors'
+---------------------------------
+
+The model's code differed from the transistors' by one at 14, 15 and 19 of the 32 DC
+levels (tt, ss_cold, ff_hot), always one nearer mid scale, and a fit of its codes
+against the transistors' gave a slope of 0.9980 to 0.9984. The DAC bench, which gives
+the model its steps and its sampling gain, sampled the input from a DC operating
+point with the comparator clock low. The comparator's input pair holds part of the
+sampled charge, and how much depends on its tail node, which floats in reset. At the
+operating point the tail floats up until the pair is almost off. In the converter
+every decision pulls the tail low, and the last decision of a conversion comes about
+60 ns before the next sampling instant, so the pair holds more of the sample. The
+residues at the end of each conversion in the model bench's converter run, taken
+against the bench's steps, gave a sampling gain 0.11% above the bench's at tt.
+
+With the tail that low the top-plate capacitance also depends on the difference, so
+reading the held sample directly overstated the gain by 0.3% in a trial and bent the
+steps off their binary shares. The DAC bench now reads the steps first, with the tail
+parked high by an operating point taken on the input. It then samples +vin and -vin
+after one comparator decision 60 ns before the sampling instant, with the input
+applied 25 ns before it, as in the converter's track phase. C8 then moves against the
+sample, and the gain is taken from the small residue left and C8's own step, so it
+comes at the scale of the steps the model uses. The steps and the step error row are
+unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench
+     - tt before
+     - tt after
+     - ss_cold before
+     - ss_cold after
+   * - Sampling gain
+     - 0.9397
+     - 0.9415
+     - 0.9393
+     - 0.9405
+   * - Slope of the model's codes against the transistors'
+     - 0.9983
+     - 1.0001
+     - 0.9984
+     - 0.9999
+   * - Levels at which the codes differ (at most 4)
+     - 14
+     - 8
+     - 15
+     - 5
+
+The figures after the change are from ``signoff sim`` runs of the model bench at each
+corner. Those before are the same runs' converter codes against the model with the
+old bench's gain and steps, which gives the 14 levels of the run at tt before the
+change exactly. Every level left lies 0.05 to 0.30 LSB of input from the transistors'
+code, and most of them read one lower, an offset of 0.1 to 0.2 LSB that the gain does
+not explain. The comparator threshold deck also decides from an operating point, and
+one decision 1.6 ns before the measured one lowers its mid-code threshold at tt from
+0.30 to 0.22 mV. That alone leaves 7 levels at tt, so the deck was not changed. The
+bootstrapped switch's own charge, which the ideal switch of the DAC bench leaves out,
+lowers the sample by 0.04% at tt in a trial. The row of at most 4 differing levels
+stays missed at both corners.

@@ -67,12 +67,19 @@ def agreement_lsb(model_codes, transistor_codes):
     return int(numpy.max(numpy.abs(numpy.subtract(model_codes, transistor_codes))))
 
 
+def differing_levels(model_codes, transistor_codes):
+    if len(model_codes) != len(transistor_codes):
+        raise RunError(f"{len(model_codes)} model codes against {len(transistor_codes)} transistor codes")
+    return int(numpy.count_nonzero(numpy.subtract(model_codes, transistor_codes)))
+
+
 def model_figures(levels_run, sine_run, cycles, transistor_codes=None):
     levels_values, levels_codes = levels_run
     sine_values, sine_codes = sine_run
     figures = {}
     if transistor_codes is not None:
         figures["agreement_lsb"] = agreement_lsb(levels_codes, transistor_codes)
+        figures["differing_levels"] = differing_levels(levels_codes, transistor_codes)
     figures["model_inl_max_lsb"] = linearity(level_inputs(), levels_codes)["inl_max_lsb"]
 
     sine = spectrum.figures(sine_codes, sine_values["power_uw"], spectrum.SAMPLE_RATE_HZ, cycles)
@@ -140,7 +147,8 @@ def main(argv=None):
 
     # NOTES
     if transistor is None:
-        print("model: no transistor codes given, so agreement_lsb is not printed", file=sys.stderr)
+        print("model: no transistor codes given, so agreement_lsb and differing_levels are not printed",
+              file=sys.stderr)
     if figures["incomplete_conversions"]:
         print(f"model: {figures['incomplete_conversions']} conversions missed the deadline", file=sys.stderr)
 

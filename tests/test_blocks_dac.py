@@ -11,10 +11,10 @@ TRACKING = 0.0605  # share of the sampled input taken back by the tracking units
 
 def synthetic(steps=STEPS, tracking=TRACKING, input_v=0.5):
     tops = [0.0] * dac.SLOTS
-    tops[0] = input_v
-    tops[1] = input_v * (1 - tracking)
-    tops[2] = -input_v
-    tops[3] = -input_v * (1 - tracking)
+    tops[0] = input_v * (1 - tracking)
+    tops[1] = tops[0] - steps[8]
+    tops[2] = -input_v * (1 - tracking)
+    tops[3] = tops[2] + steps[8]
 
     tops[5] = -steps[8]
     for k in reversed(range(8)):
@@ -60,6 +60,20 @@ def test_gain():
 def test_gain_cancels_offset():
     tops = [value + 3e-3 for value in synthetic()]
     assert dac.gain(tops) == pytest.approx(1 - TRACKING)
+
+
+def test_gain_takes_the_input_only_as_the_residue_after_c8():
+    tops = synthetic()
+    tops[0] *= 1.01
+    tops[2] *= 1.01
+    assert dac.gain(tops) == pytest.approx(1 - TRACKING)
+
+
+def test_gain_follows_the_residues():
+    tops = synthetic()
+    tops[1] -= 1e-3
+    tops[3] += 1e-3
+    assert dac.gain(tops) == pytest.approx(1 - TRACKING - 2e-3)
 
 
 def test_steps():

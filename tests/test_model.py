@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from khuta import spectrum
+from khuta import model, spectrum
 from khuta.convert import level_inputs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -180,6 +180,34 @@ def test_sine_rejects_even_cycles(bench, tmp_path):
 
 # FIGURES
 
+CASES = ROOT / "tests" / "cases" / "model_levels"
+
+
+def test_differing_levels_counts_every_level_off():
+    transistor = list(range(100, 132))
+    model_codes = list(transistor)
+    assert model.differing_levels(model_codes, transistor) == 0
+    model_codes[3] += 3
+    model_codes[30] -= 1
+    assert model.differing_levels(model_codes, transistor) == 2
+    assert model.agreement_lsb(model_codes, transistor) == 3
+
+
+def test_differing_levels_of_a_run_with_low_gain():
+    model_codes = numpy.array(spectrum.read_codes(CASES / "model_tt.txt"))
+    transistor = numpy.array(model.read_transistor_codes(CASES / "transistor_tt.txt"))
+    assert model.differing_levels(model_codes, transistor) == 14
+    assert model.agreement_lsb(model_codes, transistor) == 1
+    below, above = INPUTS < 0, INPUTS > 0
+    assert numpy.all(model_codes[below] >= transistor[below])
+    assert numpy.all(model_codes[above] <= transistor[above])
+
+
+def test_differing_levels_needs_equal_lengths():
+    with pytest.raises(model.RunError, match="31 model codes against 32"):
+        model.differing_levels([512] * 31, [512] * 32)
+
+
 def run_model(*arguments):
     return subprocess.run([sys.executable, "-m", "khuta.model", *arguments], cwd=ROOT, capture_output=True, text=True)
 
@@ -194,9 +222,10 @@ def test_model_figures(bench, tmp_path):
     result = run_model("--params", str(PARAMS), "--transistor", str(transistor), "--dir", str(tmp_path))
     assert result.returncode == 0, result.stderr
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert list(figures) == ["agreement_lsb", "model_inl_max_lsb", "sndr_db", "sfdr_db", "enob_bits", "fom_fj",
-                             "trim_code", "caldone_cycles", "incomplete_conversions"]
+    assert list(figures) == ["agreement_lsb", "differing_levels", "model_inl_max_lsb", "sndr_db", "sfdr_db",
+                             "enob_bits", "fom_fj", "trim_code", "caldone_cycles", "incomplete_conversions"]
     assert figures["agreement_lsb"] == "3"
+    assert figures["differing_levels"] == "1"
     assert float(figures["model_inl_max_lsb"]) < 1
     assert 54 < float(figures["sndr_db"]) < 62
     assert float(figures["fom_fj"]) > 0

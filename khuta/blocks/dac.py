@@ -72,11 +72,10 @@ def readings(text):
 
 
 def gain(tops, input_v=INPUT_V):
-    # Slots 0 and 2 hold the sampled +vin and -vin, 1 and 3 the same after the tracking
-    # units return to VREF.
-    rising = tops[1] - tops[0]
-    falling = tops[3] - tops[2]
-    return 1 + (rising - falling) / (2 * input_v)
+    # Slots 1 and 3 hold what is left of +vin and -vin after the tracking units return
+    # to VREF and C8 moves against the sample, so the gain comes at the scale of the C8
+    # step and the two residues cancel the top-plate level.
+    return (2 * steps(tops)[8] + tops[1] - tops[3]) / (2 * input_v)
 
 
 def steps(tops):
