@@ -427,15 +427,29 @@ The sources add only branch equations and the totals at tt and ss_cold match the
 convert bench's, so the time goes into the solver's steps; the cause was not looked
 into and power by block at ff_hot is not characterised.
 
-Input pair in narrow fingers matched worse than its area
---------------------------------------------------------
+Smaller input pair missed the untrimmed offset target
+-----------------------------------------------------
 
-The input pair, cut to 20/0.48 um a side, was first drawn in eight fingers of 2.5 um.
-Its offset sigma on the comparator bench at tt (ten mismatch samples) was 3.57 mV
-extracted against 1.43 mV on the schematic, where each side is a single 20 um
-device. The kit's mismatch is not set by gate area alone, and the narrow bin gives
-the larger spread, so the smaller fingers did not average out. In four fingers of
-5 um a side the extracted sigma is 1.31 mV.
+The input pair was first cut from 36/0.48 um a side to 20/0.48 um (9.6 um2), the size
+that scaling the old offset by gate area alone gave for a mean plus 3 sigma of 7.5 mV
+at ff_hot. On the calibrate bench (ten fixed mismatch samples, extracted core) the
+untrimmed offset read 2.31 mV sigma at tt and 7.61 mV mean plus 3 sigma at ff_hot,
+and 24.8 um and 28 um gave 7.72 and 8.39 mV. Two things had been left out. The kit
+scales each device's threshold mismatch by factors in 1/L, 1/W and 1/(WL) on top of
+the area law, which makes a 0.48 um pair in 3 to 5 um fingers about 1.2 times worse
+than its area. And the stages after the pair add about 0.85 mV (tt, differential):
+a 5 mV threshold shift moved the input-referred offset by 0.28 mV for the first-stage
+PMOS inverter, 0.17 mV for its NMOS, 0.07 mV for the latch input and 0.04 mV for the
+cross pair, against sigmas of 7.6, 11.2, 11.2 and 20 mV. The pair is now 32/0.48 um
+in eight fingers of 4 um a side.
+
+The comparator bench's ten-sample sigma also moved more with the finger width than
+these factors explain: 3.57 mV in eight fingers of 2.5 um (20 um), 1.31 mV in four of
+5 um (20 um) and 2.95 mV in four of 6 um (24 um), against 1.43 and 1.32 mV for single
+20 and 24 um devices on the schematic. A test deck showed that every finger takes its
+own draw. The cause was not found; the size is set on the calibrate bench, which
+carries the row.
+
 Model gain below the transistors'
 ---------------------------------
 

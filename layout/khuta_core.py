@@ -443,7 +443,7 @@ def trim():
     swap = pairs(("AP", "AN"), ("T5", "T5B"),
                  *[(f"{a}P{k}", f"{a}N{k}") for k in range(5) for a in "CM"],
                  *[(f"T{k}", f"T{k}B") for k in range(5)])
-    bank = [mos("n", f"CP{k}" + f" AP CP{k}" * 2 ** k, 0.73) for k in range(4, -1, -1)]
+    bank = [mos("n", f"CP{k}" + f" AP CP{k}" * 2 ** k, 0.93) for k in range(4, -1, -1)]
     half = [mos("n", "VDD AP VDD", 0.42), tap("ptap", "VSS", 0.42), mos("n", "CALB AN CALB", 0.42)]
     nand_n, nand_p = [], []
     for k in range(4, -1, -1):     # weight 2^k, 0.6 * 2^k wide in fingers of up to 2.4
@@ -477,10 +477,10 @@ def comparator():
     unit = {"A": ["INP", "AP", "INP", "TAIL"], "B": ["INN", "AN", "INN", "TAIL"]}
     # The pattern is common-centroid and maps A onto B about the axis. The end fingers are
     # dummies with every terminal on TAIL.
-    pair = ["TAIL"] * 3 + [n for c in "ABBA" for n in unit[c]] + ["TAIL"] * 2
+    pair = ["TAIL"] * 3 + [n for c in "ABBABAAB" for n in unit[c]] + ["TAIL"] * 2
     rows = [
         row([tap("ptap", "VSS", 1.0), mos("n", "TAIL CKC VSS", 1.1)],
-            [mos("n", pair, 5, 0.48, right=["INN"], tied=["TAIL"])]),
+            [mos("n", pair, 4, 0.48, right=["INN"], tied=["TAIL"])]),
         row([tap("ptap", "VSS", 1.0), mos("n", "QP LP VSS", 1), mos("n", "BP AP VSS", 2),
              mos("n", "LP LN SP", 1), mos("n", "FOOT CKC VSS", 1)],
             [mos("n", "SP BP FOOT BN SN", 2, right=["BN"], shared=True)]),

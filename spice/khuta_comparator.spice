@@ -1,8 +1,8 @@
 .subckt khuta_comparator INP INN CKC QP QN AP AN VDD VSS
 
 * INPUT STAGE
-xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.48 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 9.6 um2 for 3 sigma within 7.5 mV at ff_hot; fingers of 5, since narrower ones match worse
-xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=0.48 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xin_p
+xin_p AP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.48 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 15.4 um2 for mean + 3 sigma within 7.5 mV at ff_hot over ten samples; fingers of 4
+xin_n AN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=32 l=0.48 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xin_p
 xtail TAIL CKC VSS VSS sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ pair in moderate inversion; 2.5 ns at 1 mV at ss_cold with the drawn wiring
 xpre_ap AP CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ AP above 0.85 VDD 0.5 ns after CKC falls at ss_cold, drawn
 xpre_an AN CKC VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
