@@ -292,7 +292,8 @@ falls and resets the comparator, and READY ends the pulse, which opens the foot.
 discharges once both have finished, and the buffer chain raises CKC for the next
 decision.
 
-The figures come from ``make budget-tt`` and ``make budget-ss_cold`` on commit cd11015.
+The figures come from ``make budget-tt`` and ``make budget-ss_cold`` on commit 58bd1f5,
+with the 32/0.48 um input pair.
 Each runs the settle bench through the sign-off and then runs its deck again with 0 V
 sources in the supplies of the drawn core and the CKCB inverter (``khuta.budget``).
 Every stage is timed from one edge to the next, at VDD/2 for logic nets and at VREF/2
@@ -312,99 +313,100 @@ bit 0 and has no DAC step, so it is left out.
      - ss_cold longest
    * - Comparator decision
      - CKC rising, QP or QN rising
-     - 1.035 (26%)
-     - 1.298
-     - 1.478 (24%)
-     - 3.502
+     - 1.048 (26%)
+     - 1.349
+     - 1.540 (25%)
+     - 3.313
    * - Recharge pulse
      - QP or QN rising, CKN rising
-     - 0.613 (15%)
-     - 0.654
-     - 0.976 (16%)
-     - 1.201
+     - 0.614 (15%)
+     - 0.620
+     - 0.975 (16%)
+     - 1.024
    * - Buffer chain, CKC falling
      - CKN rising, CKC falling
-     - 0.327 (8%)
-     - 0.341
-     - 0.496 (8%)
-     - 0.530
+     - 0.329 (8%)
+     - 0.314
+     - 0.497 (8%)
+     - 0.517
    * - Comparator reset to READY
      - CKC falling, READY rising
-     - 0.804 (20%)
-     - 0.793
-     - 1.251 (20%)
-     - 1.365
+     - 0.798 (20%)
+     - 0.816
+     - 1.228 (20%)
+     - 1.284
    * - End of the pulse
      - READY rising, PULSEB rising
-     - 0.290 (7%)
-     - 0.306
-     - 0.462 (8%)
-     - 0.409
+     - 0.291 (7%)
+     - 0.292
+     - 0.458 (7%)
+     - 0.498
    * - Detector and foot
      - PULSEB rising, path open
-     - 0.112 (3%)
-     - 0.127
-     - 0.128 (2%)
-     - 0.215
+     - 0.107 (3%)
+     - 0.131
+     - 0.131 (2%)
+     - 0.093
    * - Clock-node discharge
      - path open, CKN falling
-     - 0.348 (9%)
-     - 0.365
-     - 0.443 (7%)
-     - 0.421
+     - 0.349 (9%)
+     - 0.336
+     - 0.445 (7%)
+     - 0.443
    * - Buffer chain, CKC rising
      - CKN falling, CKC rising
-     - 0.507 (13%)
-     - 0.517
-     - 0.921 (15%)
-     - 0.865
+     - 0.504 (12%)
+     - 0.522
+     - 0.923 (15%)
+     - 0.913
    * - Bit period
      - CKC rising, CKC rising
-     - 4.037
-     - 4.401
-     - 6.154
-     - 8.510
+     - 4.039
+     - 4.382
+     - 6.197
+     - 8.084
    * - Capture (DAC branch)
      - QP or QN rising, bit cell output rising
-     - 0.212
-     - 0.206
-     - 0.328
-     - 0.018
+     - 0.211
+     - 0.202
+     - 0.326
+     - 0.132
    * - DAC step (DAC branch)
      - bit cell output rising, driver output at VREF/2
-     - 0.369
-     - 0.331
-     - 0.581
-     - 0.620
+     - 0.371
+     - 0.482
+     - 0.588
+     - 0.608
    * - DAC branch early by
      - driver output at VREF/2, PULSEB rising
-     - 1.453
-     - 1.558
-     - 2.275
-     - 2.868
+     - 1.450
+     - 1.360
+     - 2.244
+     - 2.584
    * - Settle run's bit period, same cycles
      - CKC rising, CKC rising
-     - 4.017
-     - 4.255
-     - 6.157
-     - 6.331
+     - 4.030
+     - 4.337
+     - 6.173
+     - 6.531
 
 The reset branch set the period in all 80 cycles. The DAC branch was done 1.45 ns
-(tt) and 2.28 ns (ss_cold) before the foot opened, on average, so by the time the
+(tt) and 2.24 ns (ss_cold) before the foot opened, on average, so by the time the
 foot opens the detector's gate is already high and the detector stage is the path
 turning on. The reset branch, from the decision to PULSEB rising, takes 2.03 ns at tt
-and 3.19 ns at ss_cold, about half the period. The comparator's decision and its reset
-to READY take 46% of the period at tt and 44% at ss_cold.
+and 3.16 ns at ss_cold, about half the period. The comparator's decision and its reset
+to READY take 46% of the period at tt and 45% at ss_cold. With the 36/0.48 um pair
+(commit cd11015) the mean period was 4.037 ns at tt and 6.154 ns at ss_cold, so the
+smaller pair leaves the period where it was.
 
 The eight stages on the reset branch add up to the period of the budget run to within
 1 ps, since each begins at the edge where the previous one ends. The budget run's
-mean period is within 20 ps (tt) and 3 ps (ss_cold) of the sign-off's own settle run,
-which has no 0 V sources. Single cycles differ by up to 0.15 ns at tt and 2.2 ns at
-ss_cold, all of it in the decision of a cycle with a small input. The longest cycle at
-ss_cold (conversion 4, bit 7) has -2.4 mV at the comparator at its CKC edge and decides
-in 3.5 ns, against 1.6 ns in the settle run. The two runs decide that bit opposite
-ways, so the input there lies close to the comparator's threshold at the bench's mid
-trim code. The longest column is therefore set by the data as much as by the stages.
+mean period is within 9 ps (tt) and 24 ps (ss_cold) of the sign-off's own settle run,
+which has no 0 V sources. Single cycles differ by up to 0.27 ns at tt and 2.2 ns at
+ss_cold, in the decisions of cycles with a small input, which the 0 V sources can tip
+either way. The longest cycle at both corners is bit 9 of the first conversion, whose
+input lies 0.47 mV from the threshold at the bench's mid trim code, so the longest
+column is set by the data as much as by the stages.
 
 Charge by net
 -------------
@@ -432,81 +434,97 @@ QP and QN drivers.
    :header-rows: 1
 
    * - Net (fC a bit cycle)
+     - tt, 36 um pair (cd11015)
      - tt
      - tt wiring
      - ss_cold
      - ss_cold wiring
    * - CKN with its detector drains
      - 129.1
+     - 128.7
      - 41.0
-     - 116.9
+     - 116.6
      - 37.0
    * - Buffer chain CKNB and CK2
      - 106.4
-     - 58.7
-     - 77.0
-     - 54.3
+     - 108.4
+     - 58.8
+     - 78.4
+     - 53.8
    * - CKC into the comparator and the CKCB inverter
      - 123.5
-     - 95.2
-     - 89.7
-     - 87.2
+     - 128.1
+     - 94.8
+     - 75.3
+     - 87.1
    * - CKCB into the bit cells
      - 62.4
+     - 57.6
      - -
-     - 41.7
+     - 45.4
      - -
    * - Buffer crowbar (CKNB, CK2, CKC, CKCB)
      - 66.8
+     - 64.8
      - -
-     - 96.3
+     - 103.7
      - -
    * - Pulse latch, READY detect and QNOR
      - 400.7
-     - 183.2
-     - 339.6
-     - 167.0
+     - 401.1
+     - 182.9
+     - 339.5
+     - 167.2
    * - Clock node
      - 888.9
-     - 378.0
-     - 761.2
-     - 345.5
+     - 888.7
+     - 377.6
+     - 758.9
+     - 345.1
    * - AP and AN with the trim bank
      - 479.7
-     - 144.6
-     - 437.7
-     - 133.3
+     - 465.9
+     - 148.3
+     - 423.4
+     - 136.9
    * - BP and BN
      - 85.3
-     - 38.1
-     - 61.7
-     - 35.8
+     - 85.4
+     - 37.8
+     - 61.6
+     - 35.6
    * - LP and LN
      - 90.2
-     - 37.9
-     - 78.2
-     - 34.5
+     - 89.4
+     - 37.2
+     - 78.6
+     - 35.5
    * - QP and QN with their loads
      - 163.3
-     - 52.8
-     - 140.3
-     - 47.7
+     - 163.5
+     - 52.6
+     - 139.5
+     - 48.0
    * - Comparator
      - 818.4
-     - 273.3
-     - 717.9
-     - 251.3
+     - 804.1
+     - 275.9
+     - 703.1
+     - 256.0
 
-AP and AN take 59% of the comparator's charge: both are precharged to VDD every bit
+AP and AN take 58 to 60% of the comparator's charge: both are precharged to VDD every bit
 with the input pair's drains, the load capacitors and the trim units on them. The
-pulse latch, READY detect and QNOR take 45% of the clock node, more than CKN, the
-buffer chain and CKC together without their crowbar. Wiring is 43 to 45% of the clock
-node's charge and 33 to 35% of the comparator's. The buffer crowbar is larger at
-ss_cold (96 fC) than at tt (67 fC).
+smaller pair took 14 fC a bit cycle off them at tt (3%), and the rest of the comparator
+and the clock node are unchanged. The pulse latch, READY detect and QNOR take 45% of
+the clock node, more than CKN, the buffer chain and CKC together without their
+crowbar. Wiring is 42 to 46% of the clock node's charge and 34 to 36% of the
+comparator's. The buffer crowbar is larger at ss_cold (104 fC) than at tt (65 fC).
 
-Over a conversion period the same sources give 162.0 uW for the clock node and 149.4
-uW for the comparator at tt (124.7 and 117.4 uW at ss_cold). Power by block over the
-32 conversions of the convert bench gives 160.2 and 149.1 uW (123.8 and 117.1 uW).
+Over a conversion period the same sources give 162.0 uW for the clock node and 146.9
+uW for the comparator at tt (124.4 and 114.9 uW at ss_cold), against 162.0 and 149.4 uW
+(124.7 and 117.4 uW) with the 36 um pair. Power by block over the 32 conversions of
+the convert bench of commit 5a7cdcb, with the 36 um pair, gave 160.2 and 149.1 uW
+(123.8 and 117.1 uW).
 
 Start-up search logic
 ---------------------
