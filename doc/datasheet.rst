@@ -79,7 +79,9 @@ Operation
   from MSB to LSB, one decision per CLK period. Two settling steps of nine decisions
   follow: the code is raised by one, and each step lowers it by one unless its
   majority keeps it, so a wrong bit near the crossing costs at most one code.
-  CALDONE rises after 60 decisions, 67 cycles after reset release. With CALEN low
+  While CAL is high a half trim unit on AN lowers the threshold by about half a
+  step, so the code found leaves the threshold within about half a step of zero
+  once CAL falls. CALDONE rises after 60 decisions, 67 cycles after reset release. With CALEN low
   the code stays at 32 and CALDONE rises one cycle after reset release.
 
 Performance

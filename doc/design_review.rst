@@ -6,7 +6,8 @@ requirements and the plan and who worked concrete cases through it by hand. A se
 review of the plan added three cases (S1 to S3). A review of the first cut (its
 netlists, its sign-off run and convert runs at tt and ss_cold) added V1 to V6, and a
 review of the plan for the drawn core added P1 to P8, and a review of the drawn core
-with the model added W1 to W6. Each row below gives the failing
+with the model added W1 to W6. A review of the specification as built added C3,
+C4 and X1 to X3. Each row below gives the failing
 case, its severity, what the design does about it and the figure or run that shows
 it. A figure named here is printed by the bench before the dot.
 
@@ -320,3 +321,69 @@ it. A figure named here is printed by the bench before the dot.
        lands.
      - row dac_residue at every corner on the drawn core (0.08 to 0.15 LSB, CI run of
        commit 5a7cdcb)
+   * - C3
+     - With 2.5 mV sigma at tt the untrimmed offset at ff_hot reaches about 9 mV,
+       on the row, and a ten-sample sigma itself spreads by about 24%.
+     - serious
+     - The pair was sized on the calibrate bench at ff_hot, which carries the row,
+       and not by gate area alone. At 20/0.48 um (9.6 um2) the mean plus 3 sigma
+       read 7.61 mV, and at 24.8 and 28 um 7.72 and 8.39 mV. The kit scales each
+       device's threshold mismatch by factors in 1/L, 1/W and 1/(WL), which makes a
+       pair in 3 to 5 um fingers about 1.2 times worse than its area, and the
+       stages after the pair add about 0.85 mV at tt (a 5 mV threshold shift on
+       each device in turn, schematic). The pair is 32/0.48 um in eight fingers of
+       4 um a side (15.4 um2, 11% below the 36 um pair), with the trim unit at
+       0.93 um. Its other devices and the comparator clock buffer keep their sizes:
+       the charge on AP and AN fell by 3% and the clock gates did not change.
+     - row untrimmed_3sigma (-5.86 mV at ff_hot, -4.98 mV at tt) and
+       comparator_offset_sigma (1.58 mV at tt); decision_time and the core row;
+       runs of commit 58bd1f5, confirmed in the CI run named in the README
+   * - X1
+     - The model's code differs by one from the transistors' at 14, 15 and 19 of
+       the 32 levels (tt, ss_cold, ff_hot), always toward mid scale: its gain is
+       0.16 to 0.20% low.
+     - serious
+     - The DAC bench sampled its input from an operating point with the
+       comparator in reset, where its tail node floats up and the input pair holds
+       less of the sampled charge than in the converter, whose last decision comes
+       about 60 ns before the next sample. The bench now takes one comparator
+       decision before each sampling instant, as the converter does, and reads the
+       gain from the residue after C8, on the scale of the steps. Nothing is fitted
+       to the transistor codes. The model bench prints the differing levels with a
+       row of at most 4.
+     - ``model.differing_levels`` and row model_differing_levels (see the README
+       for the CI figures and signoff/pending)
+   * - X2
+     - The residual offset after trim is one-sided (all 30 draws between -0.47
+       and -0.03 mV), so the worst residual is a whole trim step.
+     - moderate
+     - The search ends on the highest code whose threshold is still below zero.
+       While CAL is high a half unit on AN (the narrowest device, 0.45 of a unit),
+       switched through an inverter in the trim bank, lowers the threshold by about
+       half a step, so after CAL falls the threshold lies within about half a step
+       of zero on either side. A matching half unit on AP sits depleted. The model's
+       comparator takes the shift measured at mid code (``cal_shift_v``).
+     - row residual_offset: -0.16 to +0.22 mV at tt and -0.28 to +0.28 mV at
+       ff_hot (runs of commit 58bd1f5); the model's own test of the shift
+   * - X3
+     - A narrower pair nearer strong inversion widens the trim's strength spread
+       over the corners, and 31 steps of at most 0.7 mV cover 9 mV only while the
+       half range at ff_hot over that at ss_cold stays within about 2.1.
+     - moderate
+     - Checked on the trim bench at each sizing: 1.82 with the 20 um pair and 1.80
+       with the 32 um pair, as before. The trim unit sets the half range at ss_cold
+       (9.69 mV) and the largest step at ff_hot (0.62 mV) each about 8 to 12%
+       inside its limit.
+     - rows trim_span, trim_step and trim_monotonic at every corner
+   * - C4
+     - 280 uW does not add up: the comparator's clock gates are about 30 fF of the
+       clock node's 0.45 pF a bit cycle, so a smaller pair saves little there.
+     - serious
+     - The bit period by stage and the charge by net came first (``make budget``,
+       datasheet). AP and AN take 58 to 60% of the comparator's charge and the
+       pulse latch with the READY detect 45% of the clock node's, and the reset
+       branch sets every bit period. The pair cut took 14 fC a bit cycle off AP and
+       AN and left the period where it was. The power is cut in the next step, where
+       the table puts the charge, with 300 uW as a printed aim.
+     - ``make budget`` on commits cd11015 and 58bd1f5 (datasheet, Bit period by
+       stage and Charge by net); row power
