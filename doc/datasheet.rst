@@ -734,10 +734,10 @@ core, CI run of commit 5a7cdcb):
 .. image:: trim.png
 
 The trim is set once, at the temperature of the reset release. Its drift with
-temperature was run with ``make trim-drift``: the trim bench of commit 5a7cdcb at tt
+temperature was run with ``make trim-drift``: the trim bench of commit 58bd1f5 at tt
 (1.8 V) at -40, 27 and 85 C on the nominal devices and ten fixed mismatch seeds, read
 by ``khuta.trim_drift``. Each sample's code is the one whose threshold lies nearest zero
-at 27 C, as the search leaves it within a step, and is then held:
+at 27 C, as the search with its half-step shift leaves it, and is then held:
 
 .. list-table::
    :header-rows: 1
@@ -747,28 +747,29 @@ at 27 C, as the search leaves it within a step, and is then held:
      - 27 C
      - 85 C
    * - Residual offset at the held code (mV)
-     - -0.37 to +0.35
-     - -0.20 to +0.21
-     - -0.57 to +0.45
+     - -0.35 to +0.55
+     - -0.14 to +0.22
+     - -0.20 to +0.14
    * - Drift from 27 C (mV)
-     - -0.38 to +0.44
+     - -0.26 to +0.34
      - -
-     - -0.41 to +0.30
+     - -0.31 to +0.19
    * - Drift rate (uV/K)
-     - -6.6 to +5.6
+     - -5.0 to +3.9
      - -
-     - -7.1 to +5.1
+     - -5.3 to +3.3
    * - Largest trim step (mV)
      - 0.46
-     - 0.53
+     - 0.54
      - 0.59
 
 The drift has either sign and does not follow the trim code: sample 1, trimmed at
 mid code, drifts the most, so it comes from the mismatch's own change with
-temperature more than from the trim's strength. The nominal devices move by 0.02 mV. The worst residual after drift, 0.57 mV at 85 C, stays inside the
-+/-1 mV of the residual offset row, which the sign-off judges at the trim's own
-temperature only. The next reset release, or EN rising, trims again. Supply and
-process corners were not combined with the temperature sweep.
+temperature more than from the trim's strength. The nominal devices move by 0.03 mV.
+The worst residual after drift, 0.55 mV at -40 C, stays inside the +/-1 mV of the
+residual offset row, which the sign-off judges at the trim's own temperature only.
+The next reset release, or EN rising, trims again. Supply and process corners were
+not combined with the temperature sweep.
 
 Not characterised yet
 ---------------------
