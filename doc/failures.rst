@@ -496,3 +496,80 @@ one decision 1.6 ns before the measured one lowers its mid-code threshold at tt 
 bootstrapped switch's own charge, which the ideal switch of the DAC bench leaves out,
 lowers the sample by 0.04% at tt in a trial. The row of at most 4 differing levels
 stays missed at both corners.
+
+Model threshold above the converter's
+-------------------------------------
+
+With the gain mended and the input pair at 20/0.48 um, the model's code at tt still
+differed from the transistors' at 7 of the 32 DC levels, one lower every time. We
+followed the levels through the top-plate waveforms of the converter run. At the
+first decision where the model and the converter part, the model's residue lies
+0.01 to 0.54 mV below the mid-code threshold of the threshold deck (0.458 mV), while
+the converter decided 1 with 0.13 to 0.62 mV across its top plates at all but one. Taken over every
+decision within 1.2 mV of the threshold, the converter's decisions place its
+threshold near 0.1 to 0.2 mV. The trim code is not involved, because the model
+bench's converter run holds CALEN low and both take the levels at mid code (32).
+The switch's own charge lowers the sample by 0.04%, at most 0.4 mV at full scale and
+nothing near mid scale, where several of the levels lie.
+
+The threshold deck was run again at mid code with the converter's conditions added
+one at a time. None moved the threshold by more than 0.05 mV, so the deck was left
+as it is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold deck at mid code, tt
+     - Threshold (mV)
+   * - Decision from an operating point, as in the bench
+     - 0.458
+   * - Nine decisions before it at 4.1 ns, plates floating and stepped as by the DAC
+     - 0.448 and 0.431
+   * - The same with a reset phase of 1.4 ns, as in the converter
+     - 0.466 and 0.425
+   * - Common mode 8 mV lower
+     - 0.466
+   * - CKC rise of 235 ps and 446 ps
+     - 0.448 and 0.442
+   * - 8 fF and 15 fF on each first-stage output
+     - 0.425 and 0.413
+   * - Converter run's solver settings (KLU, xtrtol 2, steps up to 1 ns)
+     - 0.794
+   * - Steps up to 200 ps, 100 ps and 50 ps
+     - -1.368, 0.454 and 0.460
+
+Every row after the first keeps the nine decisions before the measured one, except
+the common-mode row. In the second and third rows the two values are for a 1 and a 0
+as the last of them, and in the rows below it is a 1. The time step is the only
+setting that moves the decision, by up to 1.4 mV, so the converter run's own codes
+can be off by as much. The model bench's converter run now limits the step to 50 ps,
+which doubles its thread time (700 s to 1,389 s at tt) and changes the codes at
+levels 3 and 25, one lower each. The convert bench of the sign-off still steps up to
+1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model bench at tt
+     - Steps up to 1 ns
+     - Steps up to 50 ps
+   * - Levels at which the codes differ (at most 4)
+     - 7
+     - 6
+   * - Agreement (LSB)
+     - 1
+     - 1
+   * - SNDR of the model (dB)
+     - 60.77
+     - 60.77
+   * - Trim code, model's sine run and converter run
+     - 30 and 32
+     - 30 and 32
+
+The second column is from ``signoff sim`` of the model bench at tt. The first is the
+converter run alone with 1 ns steps, against the model with the same run's block
+parameters. The 6 levels left still read one lower, and the converter's threshold
+stays about 0.3 mV below the deck's. The deck leaves out the sequencer's loads on the
+comparator and the DAC's own top-plate network, so a threshold taken with the
+comparator in the converter's surroundings is the next step. The row stays missed at
+tt, and ss_cold was not run again.

@@ -194,6 +194,12 @@ def test_deck_includes(tmp_path):
     assert "set ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_deck_limits_the_step(tmp_path):
+    converter.write_deck(tmp_path, tmp_path / "header.spice", tmp_path / "netlist.spice")
+    text = (tmp_path / converter.DECK).read_text()
+    assert [line for line in text.splitlines() if line.startswith(".tran")] == [".tran 1n {tstop} 0 50p"]
+
+
 # WHOLE REDUCTION
 # The three files come from different synthetic runs, each with its levels from CLK
 # falling edge 2.

@@ -79,6 +79,10 @@ def deck_edits(header, netlist, source_text):
          "wrdata plates.dat v(clk) v(inp) v(inn) v(vref) v(xadc.topp) v(xadc.topn) v(xadc.ckc) v(xadc.xseq.start)\n"
          + PLATES),
         ("print power_uw\n", "print power_uw\nprint vddv vrefv tper startcycle\n"),
+        (".tran 1n {tstop}\n",
+         "* Steps of at most 50 ps. With steps up to 1 ns the comparator decided 0.35 mV off in\n"
+         "* the threshold deck, a fifth of an LSB, and the model is compared level by level.\n"
+         ".tran 1n {tstop} 0 50p\n"),
     ]
 
 
