@@ -505,16 +505,16 @@ differed from the transistors' at 7 of the 32 DC levels, one lower every time. W
 followed the levels through the top-plate waveforms of the converter run. At the
 first decision where the model and the converter part, the model's residue lies
 0.01 to 0.54 mV below the mid-code threshold of the threshold deck (0.458 mV), while
-the converter decided 1 with 0.13 to 0.62 mV across its top plates at all but one. Taken over every
-decision within 1.2 mV of the threshold, the converter's decisions place its
-threshold near 0.1 to 0.2 mV. The trim code is not involved, because the model
+the converter decided 1 with 0.13 to 0.62 mV across its top plates at all but one.
+Taken over every decision within 1.2 mV of the threshold, the converter's decisions
+place its threshold near 0.1 to 0.2 mV. The trim code is not involved, because the model
 bench's converter run holds CALEN low and both take the levels at mid code (32).
 The switch's own charge lowers the sample by 0.04%, at most 0.4 mV at full scale and
 nothing near mid scale, where several of the levels lie.
 
 The threshold deck was run again at mid code with the converter's conditions added
-one at a time. None moved the threshold by more than 0.05 mV, so the deck was left
-as it is.
+one at a time. Apart from the time step, none moved the threshold by more than
+0.05 mV, so the deck was left as it is.
 
 .. list-table::
    :header-rows: 1
