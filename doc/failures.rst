@@ -572,4 +572,6 @@ parameters. The 6 levels left still read one lower, and the converter's threshol
 stays about 0.3 mV below the deck's. The deck leaves out the sequencer's loads on the
 comparator and the DAC's own top-plate network, so a threshold taken with the
 comparator in the converter's surroundings is the next step. The row stays missed at
-tt, and ss_cold was not run again.
+tt. At ss_cold, with 50 ps steps, the codes differ at 4 levels (one lower each), with
+an agreement of 1 LSB, an SNDR of 60.94 dB and trim codes 30 and 32, so the row is
+met there. No run with 1 ns steps was made at ss_cold with this input pair.
