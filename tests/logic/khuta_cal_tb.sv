@@ -43,12 +43,14 @@ module khuta_cal_tb;
   logic decided;
   real  vin    = 0.0;
 
-  khuta_model_comparator comparator (.clk(strobe), .vin(vin), .trim(trim), .d(decided));
+  // The search is checked without the trim bank's half-step shift, so the expected
+  // code is the highest one whose threshold lies below zero.
+  khuta_model_comparator comparator (.clk(strobe), .vin(vin), .trim(trim), .cal, .d(decided));
 
   // TRIM TABLE
   // Largest trim step of the trim bench at ff_hot and at ss_cold, the strongest
   // and the weakest corners of the sign-off.
-  localparam real TRIM_STEP_STRONG_V = 0.63e-3;
+  localparam real TRIM_STEP_STRONG_V = 0.62e-3;
   localparam real TRIM_STEP_WEAK_V   = 0.34e-3;
   localparam int  TRIM_MID           = 32;
 
@@ -183,7 +185,7 @@ module khuta_cal_tb;
   task automatic setup_comparator(real step, real offset_mv, real noise_mv = 0.0, int unsigned seed = 1,
                                   int skip = 0, bit off = 1'b0);
     load_trim(step);
-    comparator.configure(offset_mv * 1e-3, noise_mv * 1e-3, seed);
+    comparator.configure(offset_mv * 1e-3, 0.0, noise_mv * 1e-3, seed);
     skip_every = skip;
     dead       = off;
     flips      = 1'b0;
