@@ -783,3 +783,10 @@ Not characterised yet
 - Bit period by stage and charge by net at ff_hot: only tt and ss_cold were run.
 - The first bit's longer comparator window, which the model does not distinguish from
   the others.
+- The convert bench's sensitivity to its time step. Its deck steps up to 1 ns (KLU,
+  ``xtrtol=2``), and a threshold deck run with those settings moved the comparator's
+  mid-code threshold from 0.45 to 0.79 mV at tt (and to -1.37 mV with steps up to
+  200 ps), so its codes near a decision edge can carry an error of that size. The model
+  bench's converter run steps at most 50 ps for that reason; the convert bench has not
+  been rerun with a smaller step (design failures, Model threshold above the
+  converter's).
