@@ -87,7 +87,7 @@ Operation
 Performance
 -----------
 
-Figures from the CI run of commit 5a7cdcb (`signoff run` of the converter and of the
+Figures from the CI run of commit 16683df (`signoff run` of the converter and of the
 drawn core), all from transistors. The comparator, trim bank and clock node are
 simulated from their extracted layout, with capacitance only (marked extracted), and
 every other block from its schematic. The model's figures follow in their own table.
@@ -106,34 +106,34 @@ every other block from its schematic. The model's figures follow in their own ta
      - 32
      - 32
    * - Integral code error, best fit removed (LSB)
-     - 0.56
-     - 0.59
-     - 0.68
+     - 0.53
+     - 0.66
+     - 0.60
      - 1.5 (tt), 2 (every corner)
    * - Gain error (%)
-     - -2.53
-     - -3.23
-     - -1.56
+     - -2.67
+     - -3.41
+     - -1.79
      - -
    * - Reach, input mapped to code 0 or 1023 (V)
-     - 1.025
-     - 1.032
-     - 1.015
+     - 1.026
+     - 1.034
+     - 1.017
      - at least 1.01
    * - Timing margin, DONE to next track (ns)
-     - 36.2
-     - 15.6
-     - 44.5
+     - 35.9
+     - 16.2
+     - 44.4
      - at least 10
    * - Power at 10 MS/s, VDD and VREF (uW)
-     - 412
-     - 330
-     - 547
+     - 409
+     - 327
+     - 545
      - 500 (tt)
    * - of which from VDD (uW)
-     - 382
-     - 295
-     - 521
+     - 379
+     - 292
+     - 518
      - -
    * - of which from VREF (uW)
      - 30
@@ -141,34 +141,34 @@ every other block from its schematic. The model's figures follow in their own ta
      - 26
      - -
    * - Comparator decision at 1 mV (ns), comparator bench (extracted)
-     - 1.26
-     - 1.73
+     - 1.27
+     - 1.75
      - 1.03
      - 3
    * - Comparator decision at 1 mV (ns), drawn clock node (extracted)
-     - 1.33
-     - 1.82
-     - 1.09
+     - 1.34
+     - 1.85
+     - 1.10
      - 3
    * - Residual offset after trim, 10 samples (mV)
-     - within -0.47 to -0.09
-     - within -0.34 to -0.03
-     - within -0.41 to -0.03
+     - within -0.16 to +0.22
+     - within -0.16 to +0.09
+     - within -0.28 to +0.28
      - +/-1
    * - Offset before trim, mean and sigma of 10 samples (mV)
-     - -0.35, 1.34
-     - -0.55, 1.09
-     - -0.30, 1.55
+     - -0.50, 1.49
+     - -0.62, 1.12
+     - -0.47, 1.80
      - 3 sigma within +/-9
    * - Trim half range (mV, extracted)
-     - 14.24
-     - 9.48
-     - 17.05
+     - 14.55
+     - 9.69
+     - 17.39
      - at least 9
    * - Largest trim step (mV, extracted)
-     - 0.51
+     - 0.52
      - 0.34
-     - 0.63
+     - 0.62
      - at most 0.7
    * - Cycles from reset release to CALDONE
      - 67
@@ -176,19 +176,19 @@ every other block from its schematic. The model's figures follow in their own ta
      - 67
      - 80
    * - DAC residue owed at a comparator edge (LSB)
-     - 0.14
-     - 0.08
-     - 0.15
+     - 0.11
+     - 0.11
+     - 0.13
      - 0.25
    * - VREF error at a comparator edge (LSB)
-     - 0.05
+     - 0.06
      - 0.03
      - 0.08
      - 0.25
    * - Sampling switch gate to drain, largest (V)
      - 1.53
      - 1.41
-     - 1.67
+     - 1.65
      - 1.98
    * - Gate-sense drain to source, largest (V)
      - 1.05
@@ -203,17 +203,81 @@ every other block from its schematic. The model's figures follow in their own ta
    * - DAC step off its binary share of C8's step (LSB)
      - 0.008
      - 0.008
-     - 0.013
+     - 0.012
      - at most 0.5
 
-The power at tt, 412 uW, is inside the 500 uW row, which applies at tt. The drawn
+The power at tt, 409 uW, is inside the 500 uW row, which applies at tt. The drawn
 core, the larger clock buffer, comparator and trim units, and the staged boost of the
 sampling switches raised it above the first cut's. The
 supplies' shares are printed by the convert bench beside their sum. At 20 MS/s the
-converter no longer completes its conversions at tt (0 of 32 levels, 817 uW), since
-the drawn core lengthened the bit period to 3.5 to 4.5 ns at tt (3.47 to 4.47 ns
-between CKC rising edges in the convert run at tt of the same CI run). That stretch row was
-met on the schematic of the first cut.
+converter does not complete its conversions at tt (0 of 32 levels), since the drawn
+core's bit period at tt is 4.04 ns on average (Bit period by stage). That stretch row
+was met on the schematic of the first cut.
+
+The input pair at 32/0.48 um against the 36/0.48 um pair of commit 5a7cdcb, from the
+comparator bench (extracted, nominal devices; offset sigma over ten samples) and the
+model bench's noise over the first stage's window, CI runs of commits 16683df and
+5a7cdcb (energy, decision and reset of the 36 um pair from its comparator bench on the
+lock commit 2906120, the same circuits):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - tt, 36 um
+     - tt, 32 um
+     - ss_cold, 36 um
+     - ss_cold, 32 um
+     - ff_hot, 36 um
+     - ff_hot, 32 um
+   * - Offset sigma, comparator bench (mV)
+     - 0.94
+     - 1.59
+     - 1.02
+     - 1.36
+     - 1.03
+     - 1.78
+   * - Offset before trim, calibrate bench, mean + 3 sigma (mV)
+     - 4.37
+     - 4.97
+     - 3.82
+     - 3.98
+     - 4.95
+     - 5.86
+   * - Decision at 1 mV (ns)
+     - 1.26
+     - 1.27
+     - 1.73
+     - 1.75
+     - 1.03
+     - 1.03
+   * - First-stage reset (ns)
+     - 0.48
+     - 0.48
+     - -
+     - -
+     - 0.39
+     - 0.39
+   * - Energy a decision, with the trim bank (fJ)
+     - 757
+     - 759
+     - 547
+     - 555
+     - 1034
+     - 1050
+   * - Noise over the first stage's window (uV rms)
+     - 201
+     - 207
+     - 160
+     - 165
+     - 233
+     - 239
+
+The smaller pair buys little: its charge on AP and AN is 3% lower, but the half units
+and the CAL inverter sit on the same nodes, so the energy a decision is within 1.5%.
+The pair was not cut further because the untrimmed offset row is set by the stages
+after it as well (design review, C3). The first-stage reset at ss_cold does not reach
+the bench's READY level within its window and is not printed.
 
 Power by block was run with ``make power-blocks``: each convert deck of the CI run of
 commit 5a7cdcb again, with a 0 V source in the supply of each block group (a
@@ -268,9 +332,9 @@ for every bit. The start-up search runs in
 d_cosim in these decks and draws no supply current here. The run at ff_hot was
 stopped unfinished (see Verification outside CI, Power by block).
 
-The residual offsets of all 30 samples and of the three nominal runs (-0.03 mV at each
-corner) lie below zero, each within about one trim step; the offset bisection reads
-in steps of 1/16 mV.
+The residual offsets of all 30 samples lie within -0.28 and +0.28 mV, within about
+half a trim step of zero on either side, since the search runs with the threshold
+shifted by half a step; the offset bisection reads in steps of 1/16 mV.
 
 The DAC's settling margin at ss_cold depends on the drawn clock node's wiring delay:
 with the schematic core in its place the DAC residue at a comparator edge reads 0.37
@@ -282,7 +346,8 @@ edge, at least the timing margin above (15.6 ns at ss_cold).
 
 .. image:: inl.png
 
-Integral code error over the 32 DC levels (convert bench, CI run of commit 5a7cdcb).
+Integral code error over the 32 DC levels (convert bench, CI run of commit 5a7cdcb,
+36 um pair; not redrawn, since matplotlib is not on this machine).
 
 Bit period by stage
 -------------------
@@ -575,55 +640,60 @@ ngspice has no periodic noise analysis, so SNDR is an estimate.
 .. list-table::
    :header-rows: 1
 
-   * - Parameter (model bench, CI run of commit 5a7cdcb)
+   * - Parameter (model bench, CI run of commit 16683df)
      - tt
      - ss_cold
      - ff_hot
      - Limit
    * - SNDR, 2 Vpp at 4.98 MHz, 4,096 samples (dB)
-     - 60.86
-     - 61.20
-     - 60.65
+     - 60.93
+     - 61.31
+     - 60.59
      - at least 54
    * - SFDR (dB)
-     - 83.6
-     - 82.1
-     - 81.3
+     - 83.0
+     - 82.4
+     - 79.8
      - -
    * - ENOB (bits)
-     - 9.82
-     - 9.87
-     - 9.78
+     - 9.83
+     - 9.89
+     - 9.77
      - -
    * - Walden figure of merit (fJ a step)
-     - 45.7
-     - 35.1
-     - 62.1
+     - 44.9
+     - 34.4
+     - 62.0
      - -
    * - Power of the model bench's converter run (uW)
-     - 412
-     - 330
-     - 547
+     - 408
+     - 327
+     - 543
      - -
    * - Model code against transistors, 32 levels (LSB)
      - 1
      - 1
      - 1
      - at most 1
+   * - Levels, of the 32, one code apart
+     - 3
+     - 6
+     - 6
+     - at most 4 (pending)
    * - Model INL over the 32 levels (LSB)
      - 0.49
-     - 0.50
-     - 0.54
+     - 0.51
+     - 0.53
      - -
    * - Comparator noise over its window (uV rms)
-     - 201
-     - 160
-     - 233
+     - 207
+     - 165
+     - 239
      - -
    * - Comparator integration window (ns)
-     - 0.39
-     - 0.48
-     - 0.35
+     - 0.40
+     - 0.50
+     - 0.36
      - -
    * - Comparator noise over its output pole (uV rms, for comparison)
      - 60
@@ -641,21 +711,21 @@ where the ready detector releases every bit after the first, to its inverters'
 switching point. The first bit integrates from a full precharge, about twice as long,
 which would lower its noise; the shorter window is taken for every bit.
 
-Agreement sits at its 1 LSB limit at every corner. The one-code differences are 14 of
-32 levels at tt, 15 at ss_cold and 19 at ff_hot, and in every one the model's code is
-one nearer mid scale than the transistors': below mid the model reads one higher,
-above mid one lower. A fit of the model's codes against the transistors' gives a
-slope of 0.9983, 0.9984 and 0.9980: the model's gain is 0.16 to 0.20% below the
-transistors', 0.8 to 1.0 LSB at the +/-0.95 V levels, with no offset beyond 0.16 LSB.
-They are code-edge cases in that the input would have to move by 0.05 to 0.70 LSB at
-tt and ss_cold for the model to give the transistors' code, but at ff_hot one level
-(+0.766 V) needs 0.95 LSB, so the agreement there has almost no margin at full scale
-(``PYTHONPATH=. python3 doc/agreement_edges.py`` on each corner's model bench folder of the same
-CI run).
+Agreement sits at its 1 LSB limit at every corner, with 3, 6 and 6 of the 32 levels
+one code apart (tt, ss_cold, ff_hot), against 14, 15 and 19 before the DAC bench was
+mended. The DAC bench sampled its input with the comparator in reset, where the input
+pair holds less of the sample than in the converter, so the model's gain was 0.16 to
+0.20% low; it now takes a comparator decision before each sampling instant. The
+model's converter run steps at most 50 ps, since its 1 ns steps moved the comparator's
+decisions by up to 0.35 mV. The levels left read one code low: the converter run's
+decisions place the comparator's threshold about 0.3 mV below the threshold deck's,
+whose cause is open (design failures, Model threshold above the converter's). The row
+of at most 4 differing levels is pending at ss_cold and ff_hot.
 
 .. image:: spectrum.png
 
-The model's spectrum at tt (model bench, CI run of commit 5a7cdcb).
+The model's spectrum at tt (model bench, CI run of commit 5a7cdcb, 36 um pair; not
+redrawn, since matplotlib is not on this machine).
 
 Area
 ----
@@ -668,9 +738,9 @@ The drawn core from the core sign-off (`CELL.area_um2`):
    * - Cell
      - Area (um2)
    * - khuta_comparator
-     - 829
+     - 814
    * - khuta_trim
-     - 1648
+     - 1991
    * - khuta_clockgen
      - 1379
 
@@ -729,7 +799,8 @@ Trim
 ----
 
 The comparator threshold against trim code at each corner (trim bench, extracted
-core, CI run of commit 5a7cdcb):
+core, CI run of commit 5a7cdcb, with the 36 um pair and 0.95 um units, before the
+half-step shift; not redrawn, since matplotlib is not on this machine):
 
 .. image:: trim.png
 
@@ -770,6 +841,37 @@ The worst residual after drift, 0.55 mV at -40 C, stays inside the +/-1 mV of th
 residual offset row, which the sign-off judges at the trim's own temperature only.
 The next reset release, or EN rising, trims again. Supply and process corners were
 not combined with the temperature sweep.
+
+Design history
+--------------
+
+One line a design change, newest last. The bit period is the mean over bits 9 to 2
+of the settle bench (``make budget-tt``), DONE is the latest DONE after CLK falls in
+the convert bench (its 75 ns low phase less the timing margin), and power and the
+model's figure of merit are those of the CI run named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - CI run
+     - Bit period, tt (ns)
+     - DONE, tt (ns)
+     - Power, tt (uW)
+     - Model FoM, tt (fJ a step)
+   * - Specification built: 36/0.48 um input pair, 0.95 um trim units
+     - 5a7cdcb
+     - 4.04
+     - 38.8
+     - 412
+     - 45.7
+   * - Input pair 32/0.48 um, 0.93 um trim units with the half-step search shift,
+       model's DAC bench and converter run mended
+     - 16683df
+     - 4.04
+     - 39.1
+     - 409
+     - 44.9
 
 Not characterised yet
 ---------------------

@@ -336,8 +336,8 @@ it. A figure named here is printed by the bench before the dot.
        0.93 um. Its other devices and the comparator clock buffer keep their sizes:
        the charge on AP and AN fell by 3% and the clock gates did not change.
      - row untrimmed_3sigma (-5.86 mV at ff_hot, -4.98 mV at tt) and
-       comparator_offset_sigma (1.58 mV at tt); decision_time and the core row;
-       runs of commit 58bd1f5, confirmed in the CI run named in the README
+       comparator_offset_sigma (1.59 mV at tt); decision_time (1.03 to 1.75 ns) and
+       the core row (1.10 to 1.85 ns); CI run of commit 16683df
    * - X1
      - The model's code differs by one from the transistors' at 14, 15 and 19 of
        the 32 levels (tt, ss_cold, ff_hot), always toward mid scale: its gain is
@@ -351,8 +351,10 @@ it. A figure named here is printed by the bench before the dot.
        gain from the residue after C8, on the scale of the steps. Nothing is fitted
        to the transistor codes. The model bench prints the differing levels with a
        row of at most 4.
-     - ``model.differing_levels`` and row model_differing_levels (see the README
-       for the CI figures and signoff/pending)
+     - row model_differing_levels: 3, 6 and 6 levels (tt, ss_cold, ff_hot), CI run
+       of commit 16683df; pending at ss_cold and ff_hot after a second attempt (the
+       model's converter run steps at most 50 ps), with the 0.3 mV threshold gap
+       between the converter run and the threshold deck unexplained
    * - X2
      - The residual offset after trim is one-sided (all 30 draws between -0.47
        and -0.03 mV), so the worst residual is a whole trim step.
@@ -363,8 +365,9 @@ it. A figure named here is printed by the bench before the dot.
        half a step, so after CAL falls the threshold lies within about half a step
        of zero on either side. A matching half unit on AP sits depleted. The model's
        comparator takes the shift measured at mid code (``cal_shift_v``).
-     - row residual_offset: -0.16 to +0.22 mV at tt and -0.28 to +0.28 mV at
-       ff_hot (runs of commit 58bd1f5); the model's own test of the shift
+     - row residual_offset: -0.16 to +0.22 mV at tt, -0.16 to +0.09 mV at
+       ss_cold and -0.28 to +0.28 mV at ff_hot, CI run of commit 16683df; the
+       model's own test of the shift
    * - X3
      - A narrower pair nearer strong inversion widens the trim's strength spread
        over the corners, and 31 steps of at most 0.7 mV cover 9 mV only while the
@@ -374,7 +377,8 @@ it. A figure named here is printed by the bench before the dot.
        with the 32 um pair, as before. The trim unit sets the half range at ss_cold
        (9.69 mV) and the largest step at ff_hot (0.62 mV) each about 8 to 12%
        inside its limit.
-     - rows trim_span, trim_step and trim_monotonic at every corner
+     - rows trim_span (9.69 to 17.39 mV), trim_step (0.34 to 0.62 mV) and
+       trim_monotonic at every corner, CI run of commit 16683df
    * - C4
      - 280 uW does not add up: the comparator's clock gates are about 30 fF of the
        clock node's 0.45 pF a bit cycle, so a smaller pair saves little there.
@@ -386,4 +390,5 @@ it. A figure named here is printed by the bench before the dot.
        AN and left the period where it was. The power is cut in the next step, where
        the table puts the charge, with 300 uW as a printed aim.
      - ``make budget`` on commits cd11015 and 58bd1f5 (datasheet, Bit period by
-       stage and Charge by net); row power
+       stage and Charge by net); row power (409 uW at tt, CI run of commit
+       16683df)
