@@ -115,6 +115,10 @@ left differ by one code low, from a threshold about 0.3 mV lower in the converte
 than in the threshold deck, whose cause is open (design failures, Model threshold
 above the converter's).
 
+The calibration search that did not start in two runs out of about 150 outside CI,
+whose cause has not been found (design failures), did not recur in the 33 calibrate
+runs of this CI run.
+
 The 20 MS/s stretch row, met on the schematic of the first cut, is missed on the drawn
 core, whose bit period at tt is 4.04 ns on average (`make budget-tt` on commit
 58bd1f5, the same circuits as the CI run). The runs outside CI (crossings,
