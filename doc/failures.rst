@@ -589,3 +589,15 @@ comparator in the converter's surroundings is the next step. The row stays misse
 tt. At ss_cold, with 50 ps steps, the codes differ at 4 levels (one lower each), with
 an agreement of 1 LSB, an SNDR of 60.94 dB and trim codes 30 and 32, so the row is
 met there. No run with 1 ns steps was made at ss_cold with this input pair.
+
+Search bench and layout fault out of step with the resized core
+---------------------------------------------------------------
+
+The first clean-clone CI run after the trim bank gained its CAL input stopped before
+the sign-off: the search's own bench still called the model comparator's configure
+task without the new shift argument, and Verilator refused it. The layout fault's
+patch also no longer applied, since its context line held the old finger width of the
+input pair. The bench now passes a zero shift and connects CAL, so it checks the
+search against the highest code below zero as before, and the patch's context follows
+the redrawn pair. Every fault patch is now checked with ``git apply --check`` before
+a CI run.

@@ -100,7 +100,7 @@ xhp AP VDD VSS khuta_trim_half
 .ends khuta_trim
 
 .subckt khuta_trim_unit G C VSS
-xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ half range and largest step both about 10% inside their limits (ss_cold, ff_hot) with the 32 um input pair
+xcap C G C VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.15 ad=0.2697 as=0.2697 pd=2.44 ps=2.44 $ half range 8% above its limit at ss_cold and largest step 12% below its limit at ff_hot with the 32 um input pair
 .ends khuta_trim_unit
 
 .subckt khuta_trim_half G C VSS
