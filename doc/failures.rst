@@ -599,5 +599,4 @@ task without the new shift argument, and Verilator refused it. The layout fault'
 patch also no longer applied, since its context line held the old finger width of the
 input pair. The bench now passes a zero shift and connects CAL, so it checks the
 search against the highest code below zero as before, and the patch's context follows
-the redrawn pair. Every fault patch is now checked with ``git apply --check`` before
-a CI run.
+the redrawn pair.
