@@ -76,7 +76,8 @@ it. A figure named here is printed by the bench before the dot.
      - Reset released with EN low, EN falling mid-search, CALEN low.
      - moderate
      - The search holds while EN is low, restarts on EN rising with CALEN high,
-       and with CALEN low raises CALDONE one cycle after reset release.
+       and with CALEN low raises CALDONE on the third CLK rising edge after
+       reset release.
      - the search's own tests (``make logic-test``)
    * - R9
      - Gate-to-drain stress at track start with a full-scale step.
