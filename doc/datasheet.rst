@@ -81,8 +81,9 @@ Operation
   majority keeps it, so a wrong bit near the crossing costs at most one code.
   While CAL is high a half trim unit on AN lowers the threshold by about half a
   step, so the code found leaves the threshold within about half a step of zero
-  once CAL falls. CALDONE rises after 60 decisions, 67 cycles after reset release. With CALEN low
-  the code stays at 32 and CALDONE rises on the third CLK rising edge after reset release.
+  once CAL falls. CALDONE rises after 60 decisions, 67 cycles after reset release.
+  With CALEN low the code stays at 32 and CALDONE rises on the third CLK rising
+  edge after reset release.
 
 Performance
 -----------
